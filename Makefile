@@ -1,0 +1,37 @@
+# ditvecmag
+
+CONFIG := signoff/ditvecmag.toml
+TYPICAL := tt_27C_1v20
+RUNS := build/signoff/ditvecmag.sim
+
+include rtl/Makefile.inc
+
+.PHONY: all setup lock demo early test signoff clean
+
+all: rtl
+
+setup:
+	python3 -c "import numpy, scipy, pytest" 2>/dev/null || python3 -m pip install --quiet numpy scipy pytest
+
+# The project's copy of the locked limits, unchanged.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# Whole circuit at the typical corner, Iout against angle at 300 nA.
+demo: setup rtl
+	signoff sim $(CONFIG) function --corner $(TYPICAL)
+	@grep '^angle' $(RUNS).function/spec/function/$(TYPICAL)/run.log
+
+# Early voltages at the real bias, for the table in doc/early_voltages.rst.
+early:
+	signoff sim $(CONFIG) early --corner $(TYPICAL)
+	@grep '^early' $(RUNS).early/spec/early/$(TYPICAL)/run.log
+
+test: setup
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

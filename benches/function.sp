@@ -1,0 +1,37 @@
+* ditvecmag whole circuit, inputs rotating from 0 to 90 degrees at 300 nA
+
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* The angle turns at an even rate from 0 to 90 degrees between 20 us and 200 us.
+.param amplitude=300n
+b1 ch1 0 i = {amplitude}*cos(pi/2*min(max((time - 20u)/180u, 0), 1))
+b2 ch2 0 i = {amplitude}*sin(pi/2*min(max((time - 20u)/180u, 0), 1))
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0
+
+.tran 50n 220u 0 200n
+.control
+run
+let iout = i(vmeasout)
+let error = 100*(iout/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
+let error_abs = abs(error)
+
+* Iout against angle
+let angle = 0
+while angle <= 90
+  let at = 20e-6 + 2e-6*angle
+  meas tran iout_angle find iout at=$&at
+  meas tran error_angle find error at=$&at
+  echo "angle $&angle iout_na $&iout_angle error_pct $&error_angle"
+  let angle = angle + 10
+end
+meas tran err_pct max error_abs from=15u to=220u
+.endc
+.end

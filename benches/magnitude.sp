@@ -1,0 +1,64 @@
+* ditvecmag magnitude error over angle and amplitude, DAC off
+
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+
+i1 ch1 0 dc 0
+i2 ch2 0 dc 0
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0
+
+.control
+set emax = 0
+set e30 = 0
+set e10 = 0
+let deg = pi/180
+
+foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6
+  foreach angle 0 15 30 45 60 75 90
+    let c1 = $amp*cos($angle*deg)
+    let c2 = $amp*sin($angle*deg)
+    alter i1 dc = $&c1
+    alter i2 dc = $&c2
+    op
+    let err = 100*abs(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
+    echo "point $amp $angle iout $&i(vmeasout) err $&err"
+    if $amp < 2e-8
+      if err > $e10
+        set e10 = $&err
+      end
+    else
+      if $amp < 5e-8
+        if err > $e30
+          set e30 = $&err
+        end
+      else
+        if err > $emax
+          set emax = $&err
+        end
+      end
+    end
+  end
+end
+
+* zero input, then the pin leakage of the switched-off DAC
+alter i1 dc = 0
+alter i2 dc = 0
+op
+let iout_zero_na = 1e9*i(vmeasout)
+let leak1 = @n.xdut.xdac.xi1a.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1b.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1c.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1d.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1e.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1f.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1g.xs2.nsg13_lv_nmos[ids]
+let leak2 = @n.xdut.xdac.xi2a.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2b.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2c.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2d.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2e.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2f.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2g.xs2.nsg13_lv_nmos[ids]
+let leak_na = 1e9*max(abs(leak1), abs(leak2))
+
+let err_pct = $emax
+let err_30n_pct = $e30
+let err_10n_pct = $e10
+print err_pct err_30n_pct err_10n_pct iout_zero_na leak_na
+.endc
+.end

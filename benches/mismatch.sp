@@ -1,0 +1,21 @@
+* ditvecmag error at 45 degrees and 300 nA, one mismatch sample a run
+
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+i1 ch1 0 dc 212.13n
+i2 ch2 0 dc 212.13n
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0
+
+.control
+op
+let err_pct = 100*(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
+print err_pct
+.endc
+.end

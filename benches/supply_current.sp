@@ -1,0 +1,25 @@
+* ditvecmag supply current at 1 uA and 45 degrees, pin currents excluded
+
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+i1 ch1 0 dc 707.1n
+i2 ch2 0 dc 707.1n
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0
+
+* A transient, so that a bias stuck in an operating point that is not a steady state shows.
+.tran 50n 40u
+.control
+run
+let idd = -i(vdd) - i(vmeas1) - i(vmeas2)
+meas tran idd_avg avg idd from=30u to=40u
+let idd_ua = 1e6*idd_avg
+print idd_ua
+.endc
+.end

@@ -1,0 +1,23 @@
+* ditvecmag Iout over the supply range at 300 nA and 45 degrees
+
+.include fixture.sp
+
+vdd vdd 0 {vdd}
+vload vload vdd 0
+i1 ch1 0 dc 212.13n
+i2 ch2 0 dc 212.13n
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0
+
+.dc vdd 1.08 1.32 0.01
+.control
+run
+let iout = i(vmeasout)
+let change_pct = 100*(vecmax(iout) - vecmin(iout))/mean(iout)
+print change_pct
+.endc
+.end

@@ -1,0 +1,13 @@
+* ditvecmag top level
+
+.subckt ditvecmag VDD VSS IN1 IN2 IOUT IOUT_PAD EN1 EN2 D0 D1 SEL_HI CMP_EN CMP
+
+Xbias VDD VSS VBN VBP VBCP bias
+Xin1 VDD VSS VBN IN1 Q1 inmirror
+Xin2 VDD VSS VBN IN2 Q2 inmirror
+Xcore VDD Q1 Q2 DC tlcore
+Xout VDD VSS VBCP DC IOUT IOUT_PAD ICMP outmirror
+Xdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF testdac
+Xcmp VDD VSS VBP IREF ICMP CMP_EN CMP comparator
+
+.ends ditvecmag
