@@ -15,21 +15,18 @@ Xb5 VDD VSS D0 D0N testdac_inv
 Xb6 VDD VSS D0N B0 testdac_inv
 Xb7 VDD VSS D1 D1N testdac_inv
 Xb8 VDD VSS D1N B1 testdac_inv
-Xb9 VDD VSS SEL_HI LO_SEL testdac_inv
-Xb10 VDD VSS LO_SEL HI_SEL testdac_inv
+Xb9 VDD VSS SEL_HI SEL_N testdac_inv
+Xb10 VDD VSS SEL_N HI_SEL testdac_inv
 
 * branch enables
 Xa1 VDD VSS E1 E2 TM testdac_and2
-Xa2 VDD VSS TM LO_SEL LO testdac_and2
 Xa3 VDD VSS TM HI_SEL HI testdac_and2
 Xa4 VDD VSS E1 B0 S1B1 testdac_and2
 Xa5 VDD VSS E1 B1 S1B2 testdac_and2
 Xa6 VDD VSS E2 B0 S2B1 testdac_and2
 Xa7 VDD VSS E2 B1 S2B2 testdac_and2
-Xa8 VDD VSS LO B0 SLB1 testdac_and2
-Xa9 VDD VSS LO B1 SLB2 testdac_and2
-Xa10 VDD VSS HI B0 SHB1 testdac_and2
-Xa11 VDD VSS HI B1 SHB2 testdac_and2
+Xa8 VDD VSS TM B0 SRB1 testdac_and2
+Xa9 VDD VSS TM B1 SRB2 testdac_and2
 
 * gate line, grounded unless an enable is high
 * Grounding it, not just opening it, keeps every unit at VGS = 0 in normal mode so that no
@@ -64,25 +61,41 @@ Xi2e VDD VSS GATE CAS S2B2 IN2 testdac_unit
 Xi2f VDD VSS GATE CAS S2B2 IN2 testdac_unit
 Xi2g VDD VSS GATE CAS S2B2 IN2 testdac_unit
 
-* low reference, 1.35 units each
-* Same L and cascode bias as the units, with W scaled, so the ratio holds whatever the
-* drain-induced shift of the sinks.
-Xrla VDD VSS GATE CAS LO IREF testdac_unit w=12.15u wc=5.4u
-Xrlb VDD VSS GATE CAS SLB1 IREF testdac_unit w=12.15u wc=5.4u
-Xrlc VDD VSS GATE CAS SLB1 IREF testdac_unit w=12.15u wc=5.4u
-Xrld VDD VSS GATE CAS SLB2 IREF testdac_unit w=12.15u wc=5.4u
-Xrle VDD VSS GATE CAS SLB2 IREF testdac_unit w=12.15u wc=5.4u
-Xrlf VDD VSS GATE CAS SLB2 IREF testdac_unit w=12.15u wc=5.4u
-Xrlg VDD VSS GATE CAS SLB2 IREF testdac_unit w=12.15u wc=5.4u
+* copy of the test current for the reference
+Xr1a VDD VSS GATE CAS TM PR testdac_unit
+Xr1b VDD VSS GATE CAS SRB1 PR testdac_unit
+Xr1c VDD VSS GATE CAS SRB1 PR testdac_unit
+Xr1d VDD VSS GATE CAS SRB2 PR testdac_unit
+Xr1e VDD VSS GATE CAS SRB2 PR testdac_unit
+Xr1f VDD VSS GATE CAS SRB2 PR testdac_unit
+Xr1g VDD VSS GATE CAS SRB2 PR testdac_unit
 
-* high reference, 1.48 units each
-Xrha VDD VSS GATE CAS HI IREF testdac_unit w=13.32u wc=5.92u
-Xrhb VDD VSS GATE CAS SHB1 IREF testdac_unit w=13.32u wc=5.92u
-Xrhc VDD VSS GATE CAS SHB1 IREF testdac_unit w=13.32u wc=5.92u
-Xrhd VDD VSS GATE CAS SHB2 IREF testdac_unit w=13.32u wc=5.92u
-Xrhe VDD VSS GATE CAS SHB2 IREF testdac_unit w=13.32u wc=5.92u
-Xrhf VDD VSS GATE CAS SHB2 IREF testdac_unit w=13.32u wc=5.92u
-Xrhg VDD VSS GATE CAS SHB2 IREF testdac_unit w=13.32u wc=5.92u
+* PMOS copy, L = 20 um so that the 0.4 V between its drains costs under 0.2 %
+XrPD PR PR VDD VDD sg13_lv_pmos w=10u l=20u ng=2
+XrPO RX PR VDD VDD sg13_lv_pmos w=10u l=20u ng=2
+
+* window ratio from equal cells: 23 in, 31 for 1.35 (1.348) and 3 more for 1.48 (1.478)
+* The kit's NMOS current density moves by a third between 4.5 and 13 um of finger
+* width, so the ratio is counted in identical cells rather than drawn in W.
+Xin16 RX RX RY RY VSS testdac_cells16
+Xin4  RX RX RY RY VSS testdac_cells4
+Xin2  RX RX RY RY VSS testdac_cells2
+Xin1  RX RX RY RY VSS testdac_cells1
+Xlo16 RA RX RY AY VSS testdac_cells16
+Xlo8  RA RX RY AY VSS testdac_cells8
+Xlo4  RA RX RY AY VSS testdac_cells4
+Xlo2  RA RX RY AY VSS testdac_cells2
+Xlo1  RA RX RY AY VSS testdac_cells1
+Xhi2  RB RX RY BY VSS testdac_cells2
+Xhi1  RB RX RY BY VSS testdac_cells1
+
+* reference switches
+XsA1 RAM TM RA VSS sg13_lv_nmos w=1u l=0.13u
+XsA2 IREF TM RAM VSS sg13_lv_nmos w=1u l=0.13u
+XsAP RAM TM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XsB1 RBM HI RB VSS sg13_lv_nmos w=1u l=0.13u
+XsB2 IREF HI RBM VSS sg13_lv_nmos w=1u l=0.13u
+XsBP RBM HI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * wire loads
 CGATE GATE 0 40f
@@ -90,6 +103,9 @@ CCAS CAS 0 40f
 CIN1 IN1 0 10f
 CIN2 IN2 0 10f
 CIREF IREF 0 10f
+CPR PR 0 10f
+CRX RX 0 20f
+CRY RY 0 20f
 
 .ends testdac
 
@@ -103,6 +119,34 @@ XS1 M ON D VSS sg13_lv_nmos w=1u l=0.13u
 XS2 OUT ON M VSS sg13_lv_nmos w=1u l=0.13u
 XSP M ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends testdac_unit
+
+* ratio cell: bottom and cascode, with the gates and the middle node shared across a
+* group so that every cell runs at the same VGS and VDS
+* 1u/20u keeps a cell's leakage at VGS = 0 near 1 nA on the fast, hot corner.
+.subckt testdac_cells1 D CAS GATE MID VSS
+XMB MID GATE VSS VSS sg13_lv_nmos w=1u l=20u
+XMC D CAS MID VSS sg13_lv_nmos w=1u l=2u
+.ends testdac_cells1
+
+.subckt testdac_cells2 D CAS GATE MID VSS
+X1 D CAS GATE MID VSS testdac_cells1
+X2 D CAS GATE MID VSS testdac_cells1
+.ends testdac_cells2
+
+.subckt testdac_cells4 D CAS GATE MID VSS
+X1 D CAS GATE MID VSS testdac_cells2
+X2 D CAS GATE MID VSS testdac_cells2
+.ends testdac_cells4
+
+.subckt testdac_cells8 D CAS GATE MID VSS
+X1 D CAS GATE MID VSS testdac_cells4
+X2 D CAS GATE MID VSS testdac_cells4
+.ends testdac_cells8
+
+.subckt testdac_cells16 D CAS GATE MID VSS
+X1 D CAS GATE MID VSS testdac_cells8
+X2 D CAS GATE MID VSS testdac_cells8
+.ends testdac_cells16
 
 .subckt testdac_inv VDD VSS A Y
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
