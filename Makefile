@@ -6,7 +6,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early test signoff clean
+.PHONY: all setup lock demo early test signoff clean plots
 
 all: rtl
 
@@ -35,3 +35,10 @@ signoff: rtl
 
 clean:
 	rm -rf build spec
+
+# doc/typical.png, written by scripts/plot_typical.py from runs at the typical corner
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	signoff sim $(CONFIG) function --corner $(TYPICAL)
+	signoff sim $(CONFIG) magnitude --corner $(TYPICAL)
+	python3 scripts/plot_typical.py doc/typical.png

@@ -9,12 +9,7 @@ vload vload 0 {vdd}
 .param amplitude=300n
 b1 ch1 0 i = {amplitude}*cos(pi/2*min(max((time - 20u)/180u, 0), 1))
 b2 ch2 0 i = {amplitude}*sin(pi/2*min(max((time - 20u)/180u, 0), 1))
-ven1 en1 0 0
-ven2 en2 0 0
-vd0 d0 0 0
-vd1 d1 0 0
-vsel sel_hi 0 0
-vcmpen cmp_en 0 0
+.include normal_mode.sp
 
 .tran 50n 220u 0 200n
 .control
@@ -33,5 +28,8 @@ while angle <= 90
   let angle = angle + 10
 end
 meas tran err_pct max error_abs from=15u to=220u
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt iout error
 .endc
 .end

@@ -6,12 +6,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
-ven1 en1 0 0
-ven2 en2 0 0
-vd0 d0 0 0
-vd1 d1 0 0
-vsel sel_hi 0 0
-vcmpen cmp_en 0 0
+.include normal_mode.sp
 
 * The margin is VDS - VDSsat from the PSP model (its vsat), over the core, both input
 * mirrors and the output mirror. A device that carries under 14 nA (1 % of the amplitude,

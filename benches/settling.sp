@@ -8,12 +8,7 @@ vload vload 0 {vdd}
 .param high=707.1n low=70.71n
 i1 ch1 0 pwl(0 {high} 40u {high} 40.1u {low} 100u {low} 100.1u {high} 160u {high})
 i2 ch2 0 pwl(0 {high} 40u {high} 40.1u {low} 100u {low} 100.1u {high} 160u {high})
-ven1 en1 0 0
-ven2 en2 0 0
-vd0 d0 0 0
-vd1 d1 0 0
-vsel sel_hi 0 0
-vcmpen cmp_en 0 0
+.include normal_mode.sp
 
 .tran 20n 160u
 .control

@@ -8,12 +8,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vload vload 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 i1 ch1 0 dc 212.13n
 i2 ch2 0 dc 212.13n
-ven1 en1 0 0
-ven2 en2 0 0
-vd0 d0 0 0
-vd1 d1 0 0
-vsel sel_hi 0 0
-vcmpen cmp_en 0 0
+.include normal_mode.sp
 
 * The operating point is steered to the running bias, as a reference for the ramped run.
 .nodeset v(xdut.vbn)=0.12 v(xdut.vbp)={vdd-0.4}

@@ -7,14 +7,14 @@
 .subckt inmirror VDD VSS VBN IN Q
 
 * PMOS mirror at the pin
-* L = 5 um keeps the Early error near 0.5 % over 0.7 V of drain difference, 50 um2 for matching
+* L = 5 um keeps the Early error near 1 % over 0.6 V of drain difference, 50 um2 for matching
 XMPD IN IN VDD VDD sg13_lv_pmos w=10u l=5u ng=2
 XMPO R  IN VDD VDD sg13_lv_pmos w=10u l=5u ng=2
 
 * NMOS return, cascoded
 * The kit's NMOS loses 30 % of current per volt of drain in weak inversion, so the output
-* and the diode see the same drain voltage through matched cascodes. W/L = 10 at 90 um2
-* keeps 1.4 uA in weak inversion.
+* and the diode see the same drain voltage through matched cascodes. 100 um2 for matching,
+* W/L = 4 to keep their leakage at VGS = 0 low at zero input.
 XMCD R  R Y  VSS sg13_lv_nmos w=20u l=1u ng=2
 XMND Y  G VSS VSS sg13_lv_nmos w=20u l=5u ng=2
 XMCO Q  R YO VSS sg13_lv_nmos w=20u l=1u ng=2

@@ -1,0 +1,8 @@
+* ditvecmag logic pins held low: DAC off, comparator disabled
+
+ven1 en1 0 0
+ven2 en2 0 0
+vd0 d0 0 0
+vd1 d1 0 0
+vsel sel_hi 0 0
+vcmpen cmp_en 0 0

@@ -32,7 +32,35 @@ report is `build/signoff/ditvecmag/report.json`). Corners: tt is tt, 27 C, 1.2 V
 ss, -20 C, 1.08 V; ff is ff, 85 C, 1.32 V. Rows marked "own" are the project's, not the
 specification's.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 3.45 % | 62.5 % | 210.6 % | pending |
+| magnitude error at 30 nA (error_30n) | at most 8 % | 6.84 % | 0.65 % | 820.2 % | pending |
+| magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 3.45 % | | | unmet, gates nothing |
+| magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 39.0 % | | | unmet, gates nothing |
+| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 2.38 % | | | met |
+| settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 3.25 us | 3.73 us | 1.91 us | met |
+| overshoot after the steps (stability) | at most 10 % | 0.005 % | 0.000 % | 0.016 % | met |
+| start-up after a 10 us or 1 ms ramp (startup) | at most 50 us | 1.06 us | 5.20 us | 1.03 us | met |
+| Iout change over 1.08 to 1.32 V (supply_rejection) | at most 2 % | 1.43 % | 12.2 % | 3.72 % | pending |
+| supply current at 1 uA (supply_current) | at most 20 uA, tt | 7.64 uA | | | met |
+| least saturation margin at 1.4 uA (headroom) | at least 0 mV, ss | | -265 mV | | pending |
+| whole circuit, turning inputs, typical (function_typical) | at most 4 %, tt | 2.76 % | | | met |
+| whole circuit, turning inputs (function) | at most 4 % | 2.76 % | 15.2 % | 41.5 % | pending |
+| test-mode error, worst code (test_mode_error) | at most 5 % | 4.21 % | 36.0 % | 111.7 % | pending |
+| pass bit (test_mode_pass) | at least 1 | 1 | 0 | 0 | pending |
+| model against transistors (model_agreement) | at most 0.5 %, tt | | | | pending, model not built |
+| sequencer bench, reset test, flow and slack (logic_*) | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | pending, not built |
+| own: final Iout error after start-up (startup_final_error) | at most 4 % | 2.08 % | 11.8 % | 41.5 % | pending |
+| own: bias current after start-up (startup_bias) | at most 3 % | 0.00004 % | 0.0006 % | 0.00004 % | met |
+| own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin) | at least 0 % | -2.05 % | | | pending |
+| own: code 0 high margin, mean less 3 sigma, 20 samples (window_high_margin) | at least 0 % | -7.18 % | | | pending |
+
+At the typical corner the magnitude error stays within 2.5 % down to 300 nA and grows
+toward low currents because of an output floor of about 11 nA at zero input, as the plot
+below shows (`make plots`, from the function and magnitude benches at tt).
+
+![Iout against angle at 300 nA, and error against amplitude](doc/typical.png)
 
 ## Using it
 
@@ -52,7 +80,7 @@ commands do all the set-up:
 `make signoff` runs the whole sign-off, `make early` prints the Early voltages of
 `doc/early_voltages.rst`, and `make lock` copies the locked limits. CI (`.ci/run`) installs
 what it uses, builds everything, runs `signoff run` on each configuration in `signoff/`,
-prints `signoff/pending` and runs `make test`. On this revision it took CI_WALL_TIME on the
+prints `signoff/pending` and runs `make test`. On this revision it took 185 s up to the end of the sign-off, and the tests a few seconds more, on the
 8-core machine of the session that made it.
 
 ## Pins
