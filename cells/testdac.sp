@@ -20,18 +20,18 @@ Xb10 VDD VSS SEL_N HI_SEL testdac_inv
 
 * branch enables
 Xa1 VDD VSS E1 E2 TM testdac_and2
-Xa3 VDD VSS TM HI_SEL HI testdac_and2
-Xa4 VDD VSS E1 B0 S1B1 testdac_and2
-Xa5 VDD VSS E1 B1 S1B2 testdac_and2
-Xa6 VDD VSS E2 B0 S2B1 testdac_and2
-Xa7 VDD VSS E2 B1 S2B2 testdac_and2
-Xa8 VDD VSS TM B0 SRB1 testdac_and2
-Xa9 VDD VSS TM B1 SRB2 testdac_and2
+Xa2 VDD VSS TM HI_SEL HI testdac_and2
+Xa3 VDD VSS E1 B0 S1B1 testdac_and2
+Xa4 VDD VSS E1 B1 S1B2 testdac_and2
+Xa5 VDD VSS E2 B0 S2B1 testdac_and2
+Xa6 VDD VSS E2 B1 S2B2 testdac_and2
+Xa7 VDD VSS TM B0 SRB1 testdac_and2
+Xa8 VDD VSS TM B1 SRB2 testdac_and2
 
 * gate line, grounded unless an enable is high
 * Grounding it, not just opening it, keeps every unit at VGS = 0 in normal mode so that no
 * sink leaks into a pin on the fast, hot corner.
-XnorE VDD VSS EN1N EN2N ANY testdac_nand2
+XgAny VDD VSS EN1N EN2N ANY testdac_nand2
 XgPass VBN ANY GATE VSS sg13_lv_nmos w=1u l=0.13u
 XgGnd GATE ONE_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XgInv VDD VSS ANY ONE_OFF testdac_inv
