@@ -80,7 +80,7 @@ commands do all the set-up:
 `make signoff` runs the whole sign-off, `make early` prints the Early voltages of
 `doc/early_voltages.rst`, and `make lock` copies the locked limits. CI (`.ci/run`) installs
 what it uses, builds everything, runs `signoff run` on each configuration in `signoff/`,
-prints `signoff/pending` and runs `make test`. On this revision it took 185 s up to the end of the sign-off, and the tests a few seconds more, on the
+prints `signoff/pending` and runs `make test`. On this revision two runs took 139 s and 185 s up to the end of the sign-off, and the tests a few seconds more, on the
 8-core machine of the session that made it.
 
 ## Pins
