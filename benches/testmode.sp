@@ -66,7 +66,7 @@ while code < 4
   let code = code + 1
 end
 
-meas tran done find v(done) at=535u
+meas tran done_level find v(done) at=535u
 meas tran pass_level find v(pass) at=535u
 let pass = 0
 if pass_level > 0.5

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure we met on the way, with its cause and the fix. Figures are from
-the schematic at the typical corner unless the entry says otherwise.
+the schematic at the typical corner unless the entry says otherwise. They come from
+single-bench runs (``signoff sim signoff/ditvecmag.toml BENCH --corner CORNER``) and from
+small ngspice decks of one block or device with the kit's models, made while designing,
+and the corner figures from the whole ``signoff run`` recorded in the README.
 
 Wide single fingers
 -------------------
@@ -79,3 +82,22 @@ block therefore holds its reference device's drain near 0.6 V through a weak fol
 rather than using a plain diode for VBN. The test DAC's units are cascoded with their
 drains at one unit VGS, so they sink about 80 nA, not 100 nA, at the typical corner.
 The test only compares currents made from the same units, so this costs nothing there.
+
+Comparator decision time
+------------------------
+
+A plain cascoded mirror into a node of the comparator, followed by inverters, could not
+decide 2 nA in 40 us: the 0.5 pF of ICMP wiring slews at 3.6 mV/us, and the node runs to
+a rail after each decision. The node is now held near the first stage's trip point by an
+NMOS and a PMOS follower driven from that stage. A high-gain first stage made this loop
+ring, so it runs at a few hundred nA with short channels, and a large load on the bias
+node coupled the second stage's edge back and relaxed at ff, 85 C, so that load is small.
+A 2 nA margin at 135 nA now decides within 4 us at all three corners.
+
+Headroom at the slow, cold corner
+---------------------------------
+
+At ss, -20 C and 1.08 V with 1.4 uA the two loop diodes leave Q at 0.17 V, while the
+cascoded return needs its follower level plus a saturated cascode, about 0.35 V. The
+headroom row reads -265 mV and the error grows to 62 % at 1 uA. This is not mended yet:
+cascodes at Q cannot fit there, and without them the NMOS Early effect returns.
