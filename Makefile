@@ -42,3 +42,20 @@ plots:
 	signoff sim $(CONFIG) function --corner $(TYPICAL)
 	signoff sim $(CONFIG) magnitude --corner $(TYPICAL)
 	python3 scripts/plot_typical.py doc/typical.png
+
+# Drawn translinear core and its picture (doc/tlcore_layout.png)
+KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png rules
+layout: build/layout/tlcore.gds
+
+build/layout/tlcore.gds: scripts/layout/tlcore.py cells/tlcore.sp
+	$(KLAYOUT_KIT) klayout -zz -r scripts/layout/tlcore.py
+
+layout-png: layout
+	$(KLAYOUT_KIT) klayout -zz -rd gds=build/layout/tlcore.gds -rd png=doc/tlcore_layout.png -r scripts/layout/snapshot.py
+
+# LU.b and the wide-line spacing, measured by our own script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+rules: layout
+	$(KLAYOUT_PYTHON) scripts/layout/rules.py build/layout/tlcore.gds

@@ -1,4 +1,4 @@
-* ditvecmag bench fixture: the top level and its loads, fed from vdd and vload
+* ditvecmag bench fixture: the top level and its loads, fed from vdd
 
 .include ../cells/ditvecmag.sp
 
@@ -13,17 +13,17 @@ rch2 ch2 0 1g
 cch1 ch1 0 0.5p
 cch2 ch2 0 0.5p
 
-* next stage on IOUT, a PMOS diode on the supply vload
-vmeasout dload iout 0
-xload dload dload vload vload sg13_lv_pmos w=8u l=2u
+* next stage on IOUT, an NMOS diode to VSS
+vmeasout iout dload 0
+xload dload dload 0 0 sg13_lv_nmos w=4u l=2u
 cload iout 0 0.5p
 
-* analog pad, 10 pF and a tester held at 0.6 V through 1 kOhm
+* analog pad, 10 pF and a tester held at 0.5 V through 1 kOhm
 viovdd iovdd 0 {iovdd}
 xpad vss vdd vss iovdd pad iout_pad sg13g2_IOPadAnalog
 cpad pad 0 10p
 rtester pad tester 1k
-vtester tester 0 0.6
+vtester tester 0 0.5
 cmp_load cmp 0 5f
 
 * The pad's protection resistors tie their body to a global substrate node.

@@ -3,7 +3,6 @@
 .include fixture.sp
 
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 
 * The angle turns at an even rate from 0 to 90 degrees between 20 us and 200 us.
 .param amplitude=300n

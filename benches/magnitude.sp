@@ -3,13 +3,14 @@
 .include fixture.sp
 
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
 .include normal_mode.sp
 
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 set emax = 0
 set e30 = 0
 set e10 = 0

@@ -3,7 +3,6 @@
 .include fixture.sp
 
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 
 .param high=707.1n low=70.71n
 i1 ch1 0 pwl(0 {high} 40u {high} 40.1u {low} 100u {low} 100.1u {high} 160u {high})

@@ -5,7 +5,6 @@
 .param ramp_us=10
 .param ramp={ramp_us*1e-6} stop={ramp_us*1e-6 + 150e-6}
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vload vload 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 i1 ch1 0 dc 212.13n
 i2 ch2 0 dc 212.13n
 .include normal_mode.sp

@@ -3,7 +3,6 @@
 .include fixture.sp
 
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 i1 ch1 0 dc 707.1n
 i2 ch2 0 dc 707.1n
 .include normal_mode.sp

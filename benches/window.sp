@@ -3,7 +3,6 @@
 .include fixture.sp
 
 vdd vdd 0 {vdd}
-vload vload 0 {vdd}
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
 ven1 en1 0 {vdd}
