@@ -2,11 +2,12 @@
 
 CONFIG := signoff/ditvecmag.toml
 TYPICAL := tt_27C_1v20
+CORNERS := tt_27C_1v20 ss_m20C_1v08 ff_85C_1v32
 RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early test signoff clean plots
+.PHONY: all setup lock demo early crossings test signoff clean plots
 
 all: rtl
 
@@ -18,26 +19,37 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # Whole circuit at the typical corner, Iout against angle at 300 nA.
-demo: setup rtl
+demo: setup rtl layout
 	signoff sim $(CONFIG) function --corner $(TYPICAL)
 	@grep '^angle' $(RUNS).function/spec/function/$(TYPICAL)/run.log
 
 # Early voltages at the real bias, for the table in doc/early_voltages.rst.
-early:
-	signoff sim $(CONFIG) early --corner $(TYPICAL)
-	@grep '^early' $(RUNS).early/spec/early/$(TYPICAL)/run.log
+early: layout
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) early --corner $$corner && \
+	  grep '^early' $(RUNS).early/spec/early/$$corner/run.log || exit 1; \
+	done
+
+# Crossings of the specification's ranges, outside CI (doc/crossings.rst).
+CROSSINGS := ss_m20C_1v32 ff_85C_1v08 ss_85C_1v08 ss_m20C_1v08_bcs ff_85C_1v32_wcs
+crossings: rtl layout
+	for corner in $(CROSSINGS); do \
+	  for bench in magnitude headroom startup window settling; do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | grep -v '^Not a sign-off' || exit 1; \
+	  done; \
+	done
 
 test: setup
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build spec
 
 # doc/typical.png, written by scripts/plot_typical.py from runs at the typical corner
-plots:
+plots: layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) function --corner $(TYPICAL)
 	signoff sim $(CONFIG) magnitude --corner $(TYPICAL)

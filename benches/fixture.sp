@@ -19,7 +19,8 @@ xload dload dload 0 0 sg13_lv_nmos w=4u l=2u
 cload iout 0 0.5p
 
 * analog pad, 10 pF and a tester held at 0.5 V through 1 kOhm
-viovdd iovdd 0 {iovdd}
+* a constant PWL, so that the start-up bench can ramp it with the core supply
+viovdd iovdd 0 dc {iovdd} pwl(0 {iovdd} 1 {iovdd})
 xpad vss vdd vss iovdd pad iout_pad sg13g2_IOPadAnalog
 cpad pad 0 10p
 rtester pad tester 1k

@@ -6,14 +6,22 @@ vdd vdd 0 {vdd}
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
 .include normal_mode.sp
+.include core_replica.sp
 
-* The margin is VDS - VDSsat from the PSP model (its vsat), over the core, both input
-* mirrors and the output mirror. A device that carries under 14 nA (1 % of the amplitude,
-* as in the idle loop at 0 or 90 degrees) has no saturation to keep and is skipped.
+* The margin is VDS - VDSsat from the PSP model (its vsat), over the core and its copies,
+* both input mirrors with their thick-oxide returns, and the output cascodes. A device that
+* carries under 14 nA (1 % of the amplitude, as in the idle loop at 0 or 90 degrees, or the
+* ICMP branch into the disabled comparator) has no saturation to keep and is skipped.
+* The core is read through its replicas at the core's own net voltages, because the
+* extracted core's devices are renumbered.
 * Left out by design: bias, test DAC and comparator devices (off switches, logic and the
 * held comparator node sit at VDS = 0 in normal mode) and the analog pad.
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 set margin = 1
+set worst = none
+set checked = 0
 let deg = pi/180
 foreach angle 0 45 90
   let c1 = 1.4e-6*cos($angle*deg)
@@ -21,22 +29,50 @@ foreach angle 0 45 90
   alter i1 dc = $&c1
   alter i2 dc = $&c2
   op
-  foreach device xcore.xmb1 xcore.xma1 xcore.xm0 xcore.xmc1 xcore.xmb2 xcore.xma2 xcore.xmc2 xin1.xmpd xin1.xmpo xin2.xmpd xin2.xmpo xout.xmcp
-    set full = "n.xdut.$device"
+
+* core replicas at the core's own net voltages, then the same point again
+  let at_vdd = v(vdd)
+  let at_p1 = v(xdut.xcore.p1)
+  let at_p2 = v(xdut.xcore.p2)
+  let at_n0 = v(xdut.xcore.n0)
+  let at_q1 = v(xdut.q1)
+  let at_q2 = v(xdut.q2)
+  let at_dc = v(xdut.dc)
+  let at_o1 = v(xdut.o1)
+  let at_o2 = v(xdut.o2)
+  let at_o3 = v(xdut.o3)
+  alter vr_vdd dc = $&at_vdd
+  alter vr_p1 dc = $&at_p1
+  alter vr_p2 dc = $&at_p2
+  alter vr_n0 dc = $&at_n0
+  alter vr_q1 dc = $&at_q1
+  alter vr_q2 dc = $&at_q2
+  alter vr_dc dc = $&at_dc
+  alter vr_o1 dc = $&at_o1
+  alter vr_o2 dc = $&at_o2
+  alter vr_o3 dc = $&at_o3
+  op
+
+  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc
+    set full = "n.$device"
     let id = abs(@{$full}.nsg13_lv_pmos[ids])
     let vsat = @{$full}.nsg13_lv_pmos[vsat]
     if id > 14e-9
+      let checked = $checked + 1
+      set checked = $&checked
       if vsat < $margin
         set margin = $&vsat
         set worst = "$device at $angle degrees"
       end
     end
   end
-  foreach device xin1.xmcd xin1.xmnd xin1.xmco xin1.xmno xin1.xmnf xin1.xmnk xin2.xmcd xin2.xmnd xin2.xmco xin2.xmno xin2.xmnf xin2.xmnk xout.xmcd xout.xmnd xout.xmf xout.xmk xout.xmca xout.xmna xout.xmcb xout.xmnb xout.xmcc xout.xmnc
-    set full = "n.xdut.$device"
-    let id = abs(@{$full}.nsg13_lv_nmos[ids])
-    let vsat = @{$full}.nsg13_lv_nmos[vsat]
+  foreach device xdut.xin1.xmnd xdut.xin1.xmno xdut.xin2.xmnd xdut.xin2.xmno
+    set full = "n.$device"
+    let id = abs(@{$full}.nsg13_hv_nmos[ids])
+    let vsat = @{$full}.nsg13_hv_nmos[vsat]
     if id > 14e-9
+      let checked = $checked + 1
+      set checked = $&checked
       if vsat < $margin
         set margin = $&vsat
         set worst = "$device at $angle degrees"
@@ -45,8 +81,8 @@ foreach angle 0 45 90
   end
 
 * inversion coefficient from gm/ID, IC = (1/g - 1/2)^2 - 1/4 with g = gm n UT / ID
-  foreach device xcore.xmb1 xcore.xma1 xcore.xm0 xcore.xmc1 xcore.xmb2 xcore.xma2 xcore.xmc2
-    set full = "n.xdut.$device"
+  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2
+    set full = "n.$device"
     let id = abs(@{$full}.nsg13_lv_pmos[ids])
     let gm = @{$full}.nsg13_lv_pmos[gm]
     let n = 1 + @{$full}.nsg13_lv_pmos[gmb]/gm
@@ -58,7 +94,7 @@ foreach angle 0 45 90
   end
 end
 
-echo "least margin: $worst"
+echo "least margin: $worst, over $checked device points"
 let margin_mv = 1000*$margin
 print margin_mv
 .endc

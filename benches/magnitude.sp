@@ -43,13 +43,34 @@ foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6
   end
 end
 
+* drain offsets at 45 degrees, stage by stage, and their sum
+* The core and its copy are taken together at the output cascode, because the extracted
+* core's devices are renumbered.
+foreach amp 3e-8 1e-7
+  let c1 = $amp*cos(45*deg)
+  alter i1 dc = $&c1
+  alter i2 dc = $&c1
+  op
+  let pin1 = abs(@n.xdut.xin1.xmpo.nsg13_lv_pmos[ids])
+  let pin2 = abs(@n.xdut.xin2.xmpo.nsg13_lv_pmos[ids])
+  let ret1 = abs(@n.xdut.xin1.xmno.nsg13_hv_nmos[ids])
+  let ret2 = abs(@n.xdut.xin2.xmno.nsg13_hv_nmos[ids])
+  let copy = abs(@n.xdut.xout.xmca.nsg13_lv_pmos[ids])
+  let pin_pct = 100*(sqrt(pin1^2 + pin2^2)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
+  let return_pct = 100*(sqrt(ret1^2 + ret2^2)/sqrt(pin1^2 + pin2^2) - 1)
+  let core_pct = 100*(copy/sqrt(ret1^2 + ret2^2) - 1)
+  let output_pct = 100*(i(vmeasout)/copy - 1)
+  let sum_pct = pin_pct + return_pct + core_pct + output_pct
+  echo "offsets $amp pin_pct $&pin_pct return_pct $&return_pct core_and_copy_pct $&core_pct output_pct $&output_pct sum_pct $&sum_pct"
+end
+
 * zero input, then the pin leakage of the switched-off DAC
 alter i1 dc = 0
 alter i2 dc = 0
 op
 let iout_zero_na = 1e9*i(vmeasout)
-let leak1 = @n.xdut.xdac.xi1a.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1b.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1c.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1d.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1e.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1f.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi1g.xs2.nsg13_lv_nmos[ids]
-let leak2 = @n.xdut.xdac.xi2a.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2b.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2c.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2d.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2e.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2f.xs2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xi2g.xs2.nsg13_lv_nmos[ids]
+let leak1 = @n.xdut.xdac.xu11.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu12.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu14.xma.nsg13_hv_nmos[ids]
+let leak2 = @n.xdut.xdac.xu21.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu22.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu24.xma.nsg13_hv_nmos[ids]
 let leak_na = 1e9*max(abs(leak1), abs(leak2))
 
 let err_pct = $emax

@@ -8,6 +8,8 @@ i2 ch2 0 dc 212.13n
 .include normal_mode.sp
 
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 op
 let err_pct = 100*(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
 print err_pct

@@ -11,6 +11,8 @@ i2 ch2 0 pwl(0 {high} 40u {high} 40.1u {low} 100u {low} 100.1u {high} 160u {high
 
 .tran 20n 160u
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 run
 let iout = i(vmeasout)
 set wr_singlescale

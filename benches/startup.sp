@@ -9,17 +9,29 @@ i1 ch1 0 dc 212.13n
 i2 ch2 0 dc 212.13n
 .include normal_mode.sp
 
-* The operating point is steered to the running bias, as a reference for the ramped run.
-.nodeset v(xdut.vbn)=0.12 v(xdut.vbp)={vdd-0.4}
-.tran 50n {stop} 0 200n
+* The supplies start at 0 V, so the ramped run starts from every node at 0 V (uic) rather
+* than from an operating point. The separate operating point at full supply gives the
+* running bias that the ramped run must reach.
+* The pad node starts at the tester's level, as it would on a tester that is already
+* connected; from 0 V its protection diodes stop the time step on the fast corner.
+.ic v(pad)=0.5
+.tran 50n {stop} 0 200n uic
 .save i(vmeasout) i(vmeas1) i(vmeas2) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 op
 let bias_running = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 echo "running bias $&bias_running"
 set bias_running = $&bias_running
 
+* the pad supply ramps with VDD, because every node starts at 0 V
+let supply_pwl = @vdd[pwl]
+let ramp_end = supply_pwl[2]
+let pad_pwl = @viovdd[pwl]
+let io_end = pad_pwl[1]
+alter @viovdd[pwl] = [ 0 0 $&ramp_end $&io_end ]
 run
 let iout = i(vmeasout)
 let last = length(iout) - 1

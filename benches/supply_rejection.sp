@@ -9,6 +9,8 @@ i2 ch2 0 dc 212.13n
 
 .dc vdd 1.08 1.32 0.01
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 run
 let iout = i(vmeasout)
 let change_pct = 100*(vecmax(iout) - vecmin(iout))/mean(iout)

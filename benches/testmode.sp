@@ -26,54 +26,112 @@ cdone done 0 5f
 .tran 50n 540u 0 50n
 .save i(vmeasout) i(vmeas1) i(vmeas2) v(sel_hi) v(pass) v(done) v(cmp)
 .save @n.xdut.xin1.xmpd.nsg13_lv_pmos[ids] @n.xdut.xin2.xmpd.nsg13_lv_pmos[ids]
-.save @n.xdut.xcmp.xmm1.nsg13_lv_pmos[ids]
+.save @n.xdut.xout.xmcc.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xu11.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xu12.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xu14.xma.nsg13_hv_nmos[ids]
+.save @n.xdut.xdac.xu21.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xu22.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xu24.xma.nsg13_hv_nmos[ids]
+.save @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids]
+.save @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
 
+* Itest is the DAC's own current into each pin, and s (error) compares Iout with the
+* currents that enter the pins, which also carry the channel networks' few hundred pA.
+* Both margins compare the currents that meet on the comparator's input node.
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
 run
 let iout = i(vmeasout)
-let itest1 = @n.xdut.xin1.xmpd.nsg13_lv_pmos[ids] - i(vmeas1)
-let itest2 = @n.xdut.xin2.xmpd.nsg13_lv_pmos[ids] - i(vmeas2)
-let iref = abs(@n.xdut.xcmp.xmm1.nsg13_lv_pmos[ids])
-let error = 100*(iout/sqrt(itest1^2 + itest2^2) - 1)
-let error_abs = abs(error)
-let ratio = iout/iref
+let itest1 = @n.xdut.xdac.xu11.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu12.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu14.xma.nsg13_hv_nmos[ids]
+let itest2 = @n.xdut.xdac.xu21.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu22.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xu24.xma.nsg13_hv_nmos[ids]
+let itest = (itest1 + itest2)/2
+let ipin1 = @n.xdut.xin1.xmpd.nsg13_lv_pmos[ids]
+let ipin2 = @n.xdut.xin2.xmpd.nsg13_lv_pmos[ids]
+let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
+let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+let test_error = 100*(iout/(sqrt(2)*itest) - 1)
+let error = 100*(iout/sqrt(ipin1^2 + ipin2^2) - 1)
+let ratio = icmp/iref
 
-* Each window is read where SEL_HI is about to change, after its full wait.
-set err_worst = 0
-set lo_least = 100
-set hi_least = 100
+* the sequence must have run to its end
+* A failed measure keeps its old value, so every one starts from a value it cannot
+* produce, and a missing edge fails the run.
+let sel_rise4 = -1
+meas tran sel_rise4 when v(sel_hi)=0.5 rise=4
+let sel_fall4 = -1
+meas tran sel_fall4 when v(sel_hi)=0.5 fall=4
+let done_rise = -1
+meas tran done_rise when v(done)=0.5 rise=1
+let complete = 1
+if sel_rise4 < 0
+  let complete = 0
+end
+if sel_fall4 < 0
+  let complete = 0
+end
+if done_rise < 0
+  let complete = 0
+end
+
+* per code, read just before each result is sampled
+* ok_lo is taken on the clock edge that raises SEL_HI and ok_hi on the one that drops it.
+* The code changes on that second edge too, so both are read 100 ns ahead of the edge.
+let err_worst = 0
+let lo_least = 100
+let hi_least = 100
 let code = 0
 while code < 4
   let edge = code + 1
-  meas tran err_code find error when v(sel_hi)=0.5 rise=$&edge
-  meas tran itest_code find itest1 when v(sel_hi)=0.5 rise=$&edge
-  meas tran ratio_lo find ratio when v(sel_hi)=0.5 rise=$&edge
-  meas tran ratio_hi find ratio when v(sel_hi)=0.5 fall=$&edge
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v(sel_hi)=0.5 rise=$&edge
+  meas tran t_fall when v(sel_hi)=0.5 fall=$&edge
+  let t_lo = t_rise - 1e-7
+  let t_hi = t_fall - 1e-7
+  let test_code = 999
+  let error_code = 999
+  let itest_code = 0
+  let ratio_lo = 0
+  let ratio_hi = 999
+  meas tran test_code find test_error at=$&t_lo
+  meas tran error_code find error at=$&t_lo
+  meas tran itest_code find itest at=$&t_lo
+  meas tran ratio_lo find ratio at=$&t_lo
+  meas tran ratio_hi find ratio at=$&t_hi
+  let itest_na = 1e9*itest_code
   let margin_lo = 100*(ratio_lo - 1)
   let margin_hi = 100*(1 - ratio_hi)
-  echo "code $&code itest_na $&itest_code error_pct $&err_code margin_lo_pct $&margin_lo margin_hi_pct $&margin_hi"
-  if abs(err_code) > $err_worst
-    let worst = abs(err_code)
-    set err_worst = $&worst
+  echo "code $&code itest_na $&itest_na test_error_pct $&test_code error_pct $&error_code margin_lo_pct $&margin_lo margin_hi_pct $&margin_hi"
+  if abs(test_code) > err_worst
+    let err_worst = abs(test_code)
   end
-  if margin_lo < $lo_least
-    set lo_least = $&margin_lo
+  if margin_lo < lo_least
+    let lo_least = margin_lo
   end
-  if margin_hi < $hi_least
-    set hi_least = $&margin_hi
+  if margin_hi < hi_least
+    let hi_least = margin_hi
   end
   let code = code + 1
 end
 
-meas tran done_level find v(done) at=535u
+let pass_level = -1
 meas tran pass_level find v(pass) at=535u
+let done_level = -1
+meas tran done_level find v(done) at=535u
+
+let err_pct = err_worst
 let pass = 0
 if pass_level > 0.5
   let pass = 1
 end
-let err_pct = $err_worst
-let margin_lo_pct = $lo_least
-let margin_hi_pct = $hi_least
+if done_level < 0.5
+  let pass = 0
+end
+if complete < 1
+  let err_pct = 999
+  let pass = 0
+end
+let margin_lo_pct = lo_least
+let margin_hi_pct = hi_least
+echo "sequence sel_hi_rise4 $&sel_rise4 sel_hi_fall4 $&sel_fall4 done_rise $&done_rise"
 print err_pct pass margin_lo_pct margin_hi_pct
 .endc
 .end

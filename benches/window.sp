@@ -11,21 +11,39 @@ vd0 d0 0 0
 vd1 d1 0 0
 vsel sel_hi 0 0
 vcmpen cmp_en 0 {vdd}
-.nodeset v(xdut.vbn)=0.12 v(xdut.vbp)={vdd-0.4}
 
-* Iout, the same unit as ICMP, against the reference that the comparator's input diode
-* takes. The comparator decides at a rail, so its own copy of the reference is not in
-* these margins.
+* ICMP is the drain current of its output cascode and IREF the sum over the reference's
+* output cascodes, both flowing at the comparator's input node. The comparator itself
+* adds only the leakage of its idle follower to these margins.
 .control
+* no transient fallback for a failed operating point, so such a point stops the run
+optran 1 1 1 0 10u 0
+
 op
-let iref_lo = abs(@n.xdut.xcmp.xmm1.nsg13_lv_pmos[ids])
-let margin = 100*(i(vmeasout)/iref_lo - 1)
+let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
+let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+let margin = 100*(icmp/iref - 1)
 set low = $&margin
+set cmp_low = $&v(cmp)
+set node_low = $&v(xdut.icmp)
+
 alter vsel dc = $&v(vdd)
 op
-let iref_hi = abs(@n.xdut.xcmp.xmm1.nsg13_lv_pmos[ids])
-let margin_hi_pct = 100*(1 - i(vmeasout)/iref_hi)
+let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
+let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+let margin_hi_pct = 100*(1 - icmp/iref)
 let margin_lo_pct = $low
-print margin_lo_pct margin_hi_pct
+
+* a decision against the sign of its margin counts as an error
+let vmid = v(vdd)/2
+let decision_errors = 0
+if ($low > 0) ne ($cmp_low > vmid)
+  let decision_errors = decision_errors + 1
+end
+if (margin_hi_pct > 0) ne (v(cmp) < vmid)
+  let decision_errors = decision_errors + 1
+end
+echo "node_v low $node_low high $&v(xdut.icmp)"
+print margin_lo_pct margin_hi_pct decision_errors
 .endc
 .end

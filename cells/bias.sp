@@ -4,7 +4,7 @@
 * from w and ng when they are left at 0. Wire loads are estimated as about 100 to 200 um of
 * Metal1/Metal2 per net at 0.1 fF/um.
 
-.subckt bias VDD VSS VBN VBP VBCP VBCD
+.subckt bias VDD VSS VBN VBP VBCP VBCD VBCI
 
 * PMOS mirror
 * 4u/10u is the VBP unit, so XMP1 is the VBP diode and both branches carry 100 nA
@@ -31,7 +31,7 @@ XMNK VBL VBL VSS VSS sg13_lv_nmos w=9u l=10u
 
 * start-up
 * XMSU is an always-on 70 nA pull-up. XMSD has five times the unit W/L and overrides it
-* once VBN comes up. While DET is high XMSI drives REF, which starts the loop. Running,
+* once VBL comes up. While DET is high XMSI drives REF, which starts the loop. Running,
 * XMSI sits at VGS = -0.6 V and its leakage is below 1 fA.
 XMSU DET VSS VDD VDD sg13_lv_pmos w=0.15u l=80u
 XMSD DET VBL VSS VSS sg13_lv_nmos w=9u l=2u
@@ -50,6 +50,13 @@ XMV2 VBN VBN VSS VSS sg13_hv_nmos w=10u l=10u
 * its compliance to VDD - 0.35 V.
 XMP3 VBCP VBCP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 XMN3 VBCP VBN VSS VSS sg13_hv_nmos w=10u l=10u
+
+* pin cascode line, one narrow thick-oxide diode below VDD
+* The pin mirror's output must sit near the diode's own level, so this line lies 0.12 V
+* below VBCP on the slow, cold corner and 0.2 V below it on the fast, hot one (W/L 20
+* against 0.33). A VBCP-driven pin cascode cost -0.7 % at 1 uA on the slow corner.
+XMP5 VBCI VBCI VDD VDD sg13_hv_pmos w=8u l=4u
+XMN5 VBCI VBN VSS VSS sg13_hv_nmos w=10u l=10u
 
 * cascode line on DC, VDD minus two PMOS diodes
 * At 1.08 V on the slow, cold corner the two diodes need more than the supply, so the sink

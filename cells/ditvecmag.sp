@@ -2,12 +2,12 @@
 
 .subckt ditvecmag VDD VSS IN1 IN2 IOUT IOUT_PAD EN1 EN2 D0 D1 SEL_HI CMP_EN CMP
 
-Xbias VDD VSS VBN VBP VBCP VBCD bias
-Xin1 VDD VSS VBCP IN1 Q1 inmirror
-Xin2 VDD VSS VBCP IN2 Q2 inmirror
+Xbias VDD VSS VBN VBP VBCP VBCD VBCI bias
+Xin1 VDD VSS VBCI IN1 Q1 inmirror
+Xin2 VDD VSS VBCI IN2 Q2 inmirror
 Xcore VDD Q1 Q2 DC O1 O2 O3 tlcore
 Xout VDD VSS VBCP VBCD DC O1 O2 O3 IOUT IOUT_PAD ICMP outmirror
-Xdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF testdac
-Xcmp VDD VSS VBP IREF ICMP CMP_EN CMP comparator
+Xdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 ICMP testdac
+Xcmp VDD VSS VBP ICMP CMP_EN CMP comparator
 
 .ends ditvecmag

@@ -7,8 +7,10 @@
 
 * cascode on DC
 * VBCD sits two PMOS diodes below VDD, so the drain of MC1 and MC2 follows N0 over the
-* supply range and keeps 0.15 V or more at 1.4 uA. Own well on DC.
-XMCD VSS VBCD DC DC sg13_lv_pmos w=40u l=1u ng=4
+* supply range. On the slow, cold corner VBCD rests on VSS and only this device's VSG
+* holds DC up, so it is wide and short (W/L 160) to give MC as much VSD as it can.
+* Own well on DC.
+XMCD VSS VBCD DC DC sg13_lv_pmos w=80u l=0.5u ng=8
 
 * cascodes on the copies of M0
 * Wide, so that their VSG at 1.4 uA on the fast, hot corner leaves the copies saturated

@@ -1,8 +1,7 @@
 * ditvecmag test DAC and window reference
 *
-* Junction areas come from the kit's sg13_lv subcircuit, which computes as, ad, ps and pd
-* from w and ng when they are left at 0. Wire loads are estimated as about 400 um of
-* Metal1/Metal2 on the shared gate lines and 100 um on each output, at 0.1 fF/um.
+* Junction areas come from the kits' subcircuits, and wire loads are estimated as about
+* 400 um of Metal1/Metal2 on the shared lines and 100 um on each output, at 0.1 fF/um.
 
 .subckt testdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF
 
@@ -11,142 +10,117 @@ Xb1 VDD VSS EN1 EN1N testdac_inv
 Xb2 VDD VSS EN1N E1 testdac_inv
 Xb3 VDD VSS EN2 EN2N testdac_inv
 Xb4 VDD VSS EN2N E2 testdac_inv
-Xb5 VDD VSS D0 D0N testdac_inv
-Xb6 VDD VSS D0N B0 testdac_inv
-Xb7 VDD VSS D1 D1N testdac_inv
-Xb8 VDD VSS D1N B1 testdac_inv
-Xb9 VDD VSS SEL_HI SEL_N testdac_inv
-Xb10 VDD VSS SEL_N HI_SEL testdac_inv
+Xb5 VDD VSS D0 B0N testdac_inv
+Xb6 VDD VSS B0N B0 testdac_inv
+Xb7 VDD VSS D1 B1N testdac_inv
+Xb8 VDD VSS B1N B1 testdac_inv
+Xb9 VDD VSS SEL_HI HIN testdac_inv
+Xb10 VDD VSS HIN HI testdac_inv
 
-* branch enables
-Xa1 VDD VSS E1 E2 TM testdac_and2
-Xa2 VDD VSS TM HI_SEL HI testdac_and2
-Xa3 VDD VSS E1 B0 S1B1 testdac_and2
-Xa4 VDD VSS E1 B1 S1B2 testdac_and2
-Xa5 VDD VSS E2 B0 S2B1 testdac_and2
-Xa6 VDD VSS E2 B1 S2B2 testdac_and2
-Xa7 VDD VSS TM B0 SRB1 testdac_and2
-Xa8 VDD VSS TM B1 SRB2 testdac_and2
+* group selects, active low
+* A group steers its current to the output or to VDD while its channel is enabled, so a
+* code change moves no unit off its operating point and the gate line stays quiet.
+Xs1 VDD VSS E1 B0 S1B0N testdac_nand2
+Xs2 VDD VSS E1 B0N S1D0N testdac_nand2
+Xs3 VDD VSS E1 B1 S1B1N testdac_nand2
+Xs4 VDD VSS E1 B1N S1D1N testdac_nand2
+Xs5 VDD VSS E2 B0 S2B0N testdac_nand2
+Xs6 VDD VSS E2 B0N S2D0N testdac_nand2
+Xs7 VDD VSS E2 B1 S2B1N testdac_nand2
+Xs8 VDD VSS E2 B1N S2D1N testdac_nand2
+Xt1 VDD VSS E1 E2 TMN testdac_nand2
+Xt2 VDD VSS TMN TM testdac_inv
+Xs9 VDD VSS TM B0 SRB0N testdac_nand2
+Xs10 VDD VSS TM B0N SRD0N testdac_nand2
+Xs11 VDD VSS TM B1 SRB1N testdac_nand2
+Xs12 VDD VSS TM B1N SRD1N testdac_nand2
+Xh1 VDD VSS HI B0 HB0N testdac_nand2
+Xh2 VDD VSS HB0N HB0 testdac_inv
+Xh3 VDD VSS HI B1 HB1N testdac_nand2
+Xh4 VDD VSS HB1N HB1 testdac_inv
+Xs13 VDD VSS TM HI SH0N testdac_nand2
+Xs14 VDD VSS TM HIN SHD0N testdac_nand2
+Xs15 VDD VSS TM HB0 SH1N testdac_nand2
+Xs16 VDD VSS TM HB0N SHD1N testdac_nand2
+Xs17 VDD VSS TM HB1 SH2N testdac_nand2
+Xs18 VDD VSS TM HB1N SHD2N testdac_nand2
 
-* gate line, grounded unless an enable is high
-* Grounding it, not just opening it, keeps every unit at VGS = 0 in normal mode so that no
-* sink leaks into a pin on the fast, hot corner.
-XgAny VDD VSS EN1N EN2N ANY testdac_nand2
-XgPass VBN ANY GATE VSS sg13_lv_nmos w=1u l=0.13u
-XgGnd GATE ONE_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XgInv VDD VSS ANY ONE_OFF testdac_inv
+* local PMOS line from VBN
+XmN PL VBN VSS VSS sg13_hv_nmos w=10u l=10u
+XmPL PL PL VDD VDD sg13_lv_pmos w=4u l=10u
 
-* cascode bias, one unit VGS plus one cascode VGS
-XcP1 PA PA VDD VDD sg13_lv_pmos w=2u l=10u
-XcN1 PA GATE VSS VSS sg13_lv_nmos w=9u l=10u
-XcP2 CAS PA VDD VDD sg13_lv_pmos w=2u l=10u
-XcN2 CAS CAS CX VSS sg13_lv_nmos w=4u l=1u
-XcN3 CX CX VSS VSS sg13_lv_nmos w=9u l=10u
+* gate line, its own hv diode leg, biased in every mode
+* The diode is two units of cells fed twice the unit current, which halves the line's time
+* constant at test entry.
+XmPG G PL VDD VDD sg13_lv_pmos w=8u l=10u ng=2
+XmG G G VSS VSS sg13_hv_nmos w=23u l=40u ng=46
 
-* test current into IN1: 1 + 2 + 4 units
-Xi1a VDD VSS GATE CAS E1 IN1 testdac_unit
-Xi1b VDD VSS GATE CAS S1B1 IN1 testdac_unit
-Xi1c VDD VSS GATE CAS S1B1 IN1 testdac_unit
-Xi1d VDD VSS GATE CAS S1B2 IN1 testdac_unit
-Xi1e VDD VSS GATE CAS S1B2 IN1 testdac_unit
-Xi1f VDD VSS GATE CAS S1B2 IN1 testdac_unit
-Xi1g VDD VSS GATE CAS S1B2 IN1 testdac_unit
+* cascode line
+* One long diode at the unit current sits about 0.2 V above the cascodes' own VGS, which
+* places every unit's drain there.
+XmPC CAS PL VDD VDD sg13_lv_pmos w=4u l=10u
+XmC CAS CAS VSS VSS sg13_hv_nmos w=1u l=20u
 
-* test current into IN2
-Xi2a VDD VSS GATE CAS E2 IN2 testdac_unit
-Xi2b VDD VSS GATE CAS S2B1 IN2 testdac_unit
-Xi2c VDD VSS GATE CAS S2B1 IN2 testdac_unit
-Xi2d VDD VSS GATE CAS S2B2 IN2 testdac_unit
-Xi2e VDD VSS GATE CAS S2B2 IN2 testdac_unit
-Xi2f VDD VSS GATE CAS S2B2 IN2 testdac_unit
-Xi2g VDD VSS GATE CAS S2B2 IN2 testdac_unit
+* IN1: 1, 2 and 4 units
+Xd11 VDD VSS CAS EN1N VDD G1A1 G1B1 testdac_drive
+Xu11 IN1 VDD G1A1 G1B1 G CAS VSS testdac_cells n=23 nc=2
+Xd12 VDD VSS CAS S1B0N S1D0N G1A2 G1B2 testdac_drive
+Xu12 IN1 VDD G1A2 G1B2 G CAS VSS testdac_cells n=46 nc=4
+Xd14 VDD VSS CAS S1B1N S1D1N G1A4 G1B4 testdac_drive
+Xu14 IN1 VDD G1A4 G1B4 G CAS VSS testdac_cells n=92 nc=8
 
-* copy of the test current for the reference
-Xr1a VDD VSS GATE CAS TM PR testdac_unit
-Xr1b VDD VSS GATE CAS SRB1 PR testdac_unit
-Xr1c VDD VSS GATE CAS SRB1 PR testdac_unit
-Xr1d VDD VSS GATE CAS SRB2 PR testdac_unit
-Xr1e VDD VSS GATE CAS SRB2 PR testdac_unit
-Xr1f VDD VSS GATE CAS SRB2 PR testdac_unit
-Xr1g VDD VSS GATE CAS SRB2 PR testdac_unit
+* IN2
+Xd21 VDD VSS CAS EN2N VDD G2A1 G2B1 testdac_drive
+Xu21 IN2 VDD G2A1 G2B1 G CAS VSS testdac_cells n=23 nc=2
+Xd22 VDD VSS CAS S2B0N S2D0N G2A2 G2B2 testdac_drive
+Xu22 IN2 VDD G2A2 G2B2 G CAS VSS testdac_cells n=46 nc=4
+Xd24 VDD VSS CAS S2B1N S2D1N G2A4 G2B4 testdac_drive
+Xu24 IN2 VDD G2A4 G2B4 G CAS VSS testdac_cells n=92 nc=8
 
-* PMOS copy, L = 20 um so that the 0.4 V between its drains costs under 0.2 %
-XrPD PR PR VDD VDD sg13_lv_pmos w=10u l=20u ng=2
-XrPO RX PR VDD VDD sg13_lv_pmos w=10u l=20u ng=2
+* low reference, 31 cells for every 23 of the test current (1.348)
+Xdr1 VDD VSS CAS TMN VDD GRA1 GRB1 testdac_drive
+Xur1 IREF VDD GRA1 GRB1 G CAS VSS testdac_cells n=31 nc=3
+Xdr2 VDD VSS CAS SRB0N SRD0N GRA2 GRB2 testdac_drive
+Xur2 IREF VDD GRA2 GRB2 G CAS VSS testdac_cells n=62 nc=5
+Xdr4 VDD VSS CAS SRB1N SRD1N GRA4 GRB4 testdac_drive
+Xur4 IREF VDD GRA4 GRB4 G CAS VSS testdac_cells n=124 nc=11
 
-* window ratio from equal cells: 23 in, 31 for 1.35 (1.348) and 3 more for 1.48 (1.478)
-* The kit's NMOS current density moves by a third between 4.5 and 13 um of finger
-* width, so the ratio is counted in identical cells rather than drawn in W.
-Xin16 RX RX RY RY VSS testdac_cells16
-Xin4  RX RX RY RY VSS testdac_cells4
-Xin2  RX RX RY RY VSS testdac_cells2
-Xin1  RX RX RY RY VSS testdac_cells1
-Xlo16 RA RX RY AY VSS testdac_cells16
-Xlo8  RA RX RY AY VSS testdac_cells8
-Xlo4  RA RX RY AY VSS testdac_cells4
-Xlo2  RA RX RY AY VSS testdac_cells2
-Xlo1  RA RX RY AY VSS testdac_cells1
-Xhi2  RB RX RY BY VSS testdac_cells2
-Xhi1  RB RX RY BY VSS testdac_cells1
-
-* reference switches
-XsA1 RAM TM RA VSS sg13_lv_nmos w=1u l=0.13u
-XsA2 IREF TM RAM VSS sg13_lv_nmos w=1u l=0.13u
-XsAP RAM TM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XsB1 RBM HI RB VSS sg13_lv_nmos w=1u l=0.13u
-XsB2 IREF HI RBM VSS sg13_lv_nmos w=1u l=0.13u
-XsBP RBM HI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* high reference adds 3 cells for every 23 (1.478)
+Xdh1 VDD VSS CAS SH0N SHD0N GHA1 GHB1 testdac_drive
+Xuh1 IREF VDD GHA1 GHB1 G CAS VSS testdac_cells n=3 nc=1
+Xdh2 VDD VSS CAS SH1N SHD1N GHA2 GHB2 testdac_drive
+Xuh2 IREF VDD GHA2 GHB2 G CAS VSS testdac_cells n=6 nc=1
+Xdh4 VDD VSS CAS SH2N SHD2N GHA4 GHB4 testdac_drive
+Xuh4 IREF VDD GHA4 GHB4 G CAS VSS testdac_cells n=12 nc=1
 
 * wire loads
-CGATE GATE 0 40f
+CG G 0 40f
 CCAS CAS 0 40f
+CPL PL 0 10f
 CIN1 IN1 0 10f
 CIN2 IN2 0 10f
 CIREF IREF 0 10f
-CPR PR 0 10f
-CRX RX 0 20f
-CRY RY 0 20f
 
 .ends testdac
 
-* unit sink, cascode and T-switch
-* 90 um2 per unit for matching. When off, the middle node of the switch is pulled to VDD,
-* so the switch at the pin sees a negative VGS and leaks nothing.
-.subckt testdac_unit VDD VSS GATE CAS ON OUT w=9u wc=4u
-XMU S GATE VSS VSS sg13_lv_nmos w={w} l=10u
-XMC D CAS S VSS sg13_lv_nmos w={wc} l=1u
-XS1 M ON D VSS sg13_lv_nmos w=1u l=0.13u
-XS2 OUT ON M VSS sg13_lv_nmos w=1u l=0.13u
-XSP M ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends testdac_unit
+* group of unit cells and its two cascodes
+* Every cell is one 0.5u/40u finger, so ratios are counted in cells. The cascodes double as
+* the switches: the one on the output and the one on VDD take their gates from CAS or VSS.
+.subckt testdac_cells OUT DUMP GA GB G CAS VSS n=23 nc=2
+XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=40u ng={n}
+XmA OUT GA S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
+XmB DUMP GB S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
+.ends testdac_cells
 
-* ratio cell: bottom and cascode, with the gates and the middle node shared across a
-* group so that every cell runs at the same VGS and VDS
-* 1u/20u keeps a cell's leakage at VGS = 0 near 1 nA on the fast, hot corner.
-.subckt testdac_cells1 D CAS GATE MID VSS
-XMB MID GATE VSS VSS sg13_lv_nmos w=1u l=20u
-XMC D CAS MID VSS sg13_lv_nmos w=1u l=2u
-.ends testdac_cells1
-
-.subckt testdac_cells2 D CAS GATE MID VSS
-X1 D CAS GATE MID VSS testdac_cells1
-X2 D CAS GATE MID VSS testdac_cells1
-.ends testdac_cells2
-
-.subckt testdac_cells4 D CAS GATE MID VSS
-X1 D CAS GATE MID VSS testdac_cells2
-X2 D CAS GATE MID VSS testdac_cells2
-.ends testdac_cells4
-
-.subckt testdac_cells8 D CAS GATE MID VSS
-X1 D CAS GATE MID VSS testdac_cells4
-X2 D CAS GATE MID VSS testdac_cells4
-.ends testdac_cells8
-
-.subckt testdac_cells16 D CAS GATE MID VSS
-X1 D CAS GATE MID VSS testdac_cells8
-X2 D CAS GATE MID VSS testdac_cells8
-.ends testdac_cells16
+* cascode gate drivers, CAS when the select is low, VSS otherwise
+* The pull-downs are hv NMOS because an off lv NMOS would draw tens of nA from CAS on the
+* fast, hot corner.
+.subckt testdac_drive VDD VSS CAS SAN SBN GA GB
+XpA GA SAN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
+XnA GA SAN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XpB GB SBN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
+XnB GB SBN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends testdac_drive
 
 .subckt testdac_inv VDD VSS A Y
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -159,8 +133,3 @@ XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA Y A NX VSS sg13_lv_nmos w=1u l=0.13u
 XNB NX B VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends testdac_nand2
-
-.subckt testdac_and2 VDD VSS A B Y
-XN VDD VSS A B YN testdac_nand2
-XI VDD VSS YN Y testdac_inv
-.ends testdac_and2

@@ -101,3 +101,109 @@ At ss, -20 C and 1.08 V with 1.4 uA the two loop diodes leave Q at 0.17 V, while
 cascoded return needs its follower level plus a saturated cascode, about 0.35 V. The
 headroom row reads -265 mV and the error grows to 62 % at 1 uA. This is not mended yet:
 cascodes at Q cannot fit there, and without them the NMOS Early effect returns.
+
+Revised signal path
+-------------------
+
+The leakage and headroom entries above were closed by the revised architecture: every
+NMOS that carries signal is an sg13_hv_nmos, the return at Q is a single device, and the
+output comes from three PMOS copies of M0 with MC draining through a PMOS cascode to
+VSS. The entries below are from that revision.
+
+Static error on the slow, cold corner
+-------------------------------------
+
+The architecture budgets 2 % of static error from 100 nA to 1 uA at every corner, half
+the specification's 4 %. At ss, -20 C and 1.08 V the budget is not reached. We made
+three attempts, each measured with the magnitude bench at that corner and split stage
+by stage at 1 uA and 45 degrees with a diagnostic deck of the whole circuit.
+
+1. First revised cut (loop devices W/L 8, hv return 100u/10u, pin cascode on VBCP, DC
+   cascode 40u/1u): -4.40 % at 1 uA and 30 degrees, which misses the row. At 45 degrees
+   the pin mirror gave -0.67 %, the return -1.0 %, the core -1.8 % and the copies
+   -0.83 %.
+2. Pin cascode on a line of its own (VBCI, 0.12 V under VBCP at ss), so the pin mirror's
+   output sits near its diode (-0.45 %); return at W/L 15 (-0.17 %); DC cascode at
+   W/L 160 so that MC keeps more VSD; loop devices at W/L 10: -3.28 %. The wide pin
+   cascode then sat in triode at 1.4 uA on one channel, and the headroom row read
+   -77 mV.
+3. A narrower pin cascode (10u/1u), whose VSG grows with the current, with VBCI from an
+   8u/4u diode: headroom +37.6 mV and -3.65 % (schematic), -3.64 % with the extracted
+   core.
+
+What remains is physical at this corner. The loop runs at IC 0.6 to 0.9 at 1 uA (about
+-1 % at 45 degrees), MC has only 0.2 V of VSD above the cascode on DC, which cannot
+drop below one VSG when VBCD rests on VSS (-0.55 %), the copies see 0.27 V against
+M0's 0.43 V (-0.76 %) because IOUT keeps its compliance to VDD - 0.35 V, and the return
+loses -0.83 % between Q at 0.25 V and its diode at 0.61 V. A W/L 20 return would gain
+0.1 % for 3 us more settling, and a W/L 12 loop 0.6 % for +1.1 % at 30 nA on the fast,
+hot corner. The row is met with 0.35 % to spare, and the budget stays unmet at this
+corner.
+
+Return line and settling
+------------------------
+
+With the return at 200u/10u the settling bench read 16.9 us on the fast, hot corner,
+against 10.7 us at 100u/10u. The return line's gate capacitance sets the slowest pole at
+71 nA a channel. 150u/10u reads 13.7 us there (13.73 us with the extracted core), inside
+the 15 us design target.
+
+Operating points without the transient fallback
+-----------------------------------------------
+
+Once the benches stopped accepting ngspice's transient fallback, the supply sweep failed
+at the first point on the slow, cold corner and at 1.11 V at the typical one, and so did
+the start-up bench's operating point. Source and gmin stepping with more steps did not
+help. A 1 TOhm shunt on every node (rshunt = 1e12, 1 pA at 1 V against 10 nA of the
+smallest input) converges them. It is set once in the configuration's spice options.
+
+Common centroid with an odd finger count
+----------------------------------------
+
+Five 9u/4.5u fingers gave W/L 10 at 202 um2, but the layout script needs an even finger
+count to place each device on the common centroid and refused it. The loop devices are
+six 7.5u/4.5u fingers instead, the same W, L and area.
+
+Extracted core in the benches
+-----------------------------
+
+The extracted core's devices are renumbered fingers, so benches that read a loop
+device by name stopped with an error once the layout replaced the schematic. The
+headroom and Early benches now read the core through replicas of its devices, which
+`scripts/core_replica.py` types out from `cells/tlcore.sp` and the benches set to the
+core's own net voltages. The magnitude bench takes the core and its copy together at
+the output cascode.
+
+Start-up from a supply at 0 V
+-----------------------------
+
+Without the transient fallback the start-up bench's operating point at 0 V of supply
+failed on the slow, cold corner. The ramped run now starts from every node at 0 V
+(``uic``), which is what a power-up is, with the pad supply ramped with VDD. Starting
+from 0 V with the pad supply already up, or with the pad node at 0 V and the tester at
+0.5 V, stopped the time step in the pad's protection diodes, so the pad node starts at
+the tester's level.
+
+Test path on thick-oxide cells
+------------------------------
+
+The first test path mirrored IREF through a PMOS mirror in the comparator and had a
+window sigma near 3 %. The DAC is now made of identical 0.5u/40u sg13_hv_nmos cells, 23
+to a unit, and the reference counts 31 and 34 cells per 23 (1.348 and 1.478), so the
+ratio needs no mirror. Its cascodes double as the switches, steering each group to its
+output or to VDD, so a code change does not move the gate line. The comparator holds its
+one input node, where ICMP and IREF meet, at one hv VGS (0.45 to 0.63 V over the
+corners) with a follower of each polarity, and no thin-oxide NMOS touches that node.
+With 20 samples at the typical corner the margins have a sigma near 1.1 %, and the high
+margin keeps only 0.03 % above three sigma. Iout sits about 1 % high in the window at
+code 0, mostly because the idle channels' 1 GOhm source networks draw about 0.9 nA from
+each pin, which adds to the test current as the signal path sees it.
+
+Ports that differ from the plan
+-------------------------------
+
+The input mirror takes VBCI, the pin cascode line, in place of VBN and VBCP, because its
+return is a plain diode and its cascode needs a lower line than the output cascodes.
+The bias block gains VBCD and VBCI, and the output mirror VBCD, the gate line of the
+cascode on DC. The comparator has one input port, ICMP, on which the DAC's IREF output
+lands at the top level.

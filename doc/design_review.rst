@@ -116,15 +116,117 @@ Second reading
      - The output mirror's input leaves saturation at 30 nA on the fast, hot corner,
        and a level shift would break the 0.4 V ceiling at ss, -20 C.
      - serious
-     - Partly handled. The input now sits one follower VGS above the gate line, with
-       matched cascodes, which cures the low-current case at tt. On the fast, hot corner
-       the sg13_lv_nmos devices leak tens to hundreds of nA at VGS = 0 (154 nA for the
-       10u/1u follower), so Iout reads 280 nA at zero input. Still open.
-     - magnitude and function rows at ff, 85 C (pending)
+     - Closed with R12: no NMOS mirror follows the core any more, because the output is
+       taken from PMOS copies of M0. On the first cut the sg13_lv_nmos devices leaked
+       tens to hundreds of nA at VGS = 0 on the fast, hot corner.
+     - magnitude and function rows at ff, 85 C (met)
    * - S3
      - The test window has no mismatch budget, so good chips can read PASS = 0.
      - serious
-     - Confirmed by the new window bench (code 0, 20 fixed-seed samples at tt): the
-       margins have a sigma near 3 % and mean less three sigma of -2.0 % (low) and
-       -7.2 % (high). Still open. The whole test path needs about 1.3 % sigma.
-     - rows window_low_margin and window_high_margin (pending)
+     - Confirmed on the first cut (sigma near 3 %, mean less three sigma of -2.0 % and
+       -7.2 %). Closed with R14 and R19: ICMP and IREF now meet on one node with no
+       mirror, and the DAC is made of hv NMOS cells.
+     - rows window_low_margin and window_high_margin (met)
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+R11 to R16 were found on the first landing, and R17 to R21 in a reading of the revised
+plan against the specification. The figures in the last column come from the sign-off
+run recorded in the README, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R11
+     - A 10u/1u sg13_lv_nmos carries 164 nA at VGS = 0 on the fast, hot corner, so Iout
+       read 280 nA at zero input and 210 % of error at 100 nA.
+     - blocker
+     - Every NMOS that carries signal or test current, or must stay off, is an
+       sg13_hv_nmos: the returns, the DAC cells, cascodes and switches, and the
+       comparator devices on its node.
+     - magnitude rows at ff, 85 C with Iout at zero input printed (iout_zero_na, which
+       includes the 1 GOhm source's own current); function and testmode rows at ff
+   * - R12
+     - The cascoded return and the NMOS output mirror did not fit at ss, -20 C, 1.08 V,
+       and Iout compressed above 200 nA.
+     - blocker
+     - A single hv return device at Q (150u/10u) and the output taken from three PMOS
+       copies of M0 through PMOS cascodes. MC drains through a PMOS cascode to VSS.
+     - headroom row at ss, -20 C; magnitude rows at 500 nA and 1 uA on that corner;
+       function row
+   * - R13
+     - The lv NMOS has an Early voltage near 1 V in weak inversion.
+     - serious
+     - Plain hv returns, whose Early voltage is 57 to 146 V at the real bias.
+     - ``doc/early_voltages.rst`` (regenerated at three corners); supply_rejection row
+   * - R14
+     - The test window failed good chips: sigma near 3 % at code 0.
+     - serious
+     - ICMP and IREF meet on the comparator's one input node with no mirror. The DAC and
+       reference are 0.5u/40u hv NMOS cells, 23 to a unit, and the reference counts 31
+       and 34 cells per 23.
+     - rows window_low_margin and window_high_margin
+   * - R15
+     - Operating points converged only through ngspice's transient fallback.
+     - serious
+     - Every bench that runs an operating point or a sweep sets ``optran 1 1 1 0 10u 0``,
+       so a point that does not converge stops the run. A 1 TOhm shunt on every node
+       (spice option rshunt) makes the supply sweep and the first points converge, and
+       the start-up bench starts its ramp from 0 V with ``uic`` rather than from an
+       operating point at zero supply.
+     - every bench; the sign-off reports no transient fallback
+   * - R16
+     - A failed measure keeps its old value, so a stalled sequencer could pass.
+     - serious
+     - Each measure behind a figure starts from a value it cannot produce, so a measure
+       that did not run prints a failing figure. The testmode bench checks the fourth
+       rise and fall of SEL_HI and the rise of DONE before it reads the codes, and prints
+       err_pct = 999 and pass = 0 otherwise (seen on a run cut short at 300 us while the
+       bench was written).
+     - testmode, function and supply_current benches; the logic fault that stalls the
+       sequencer is not built yet
+   * - R17
+     - A fixed VBCP cannot both equalise the copies with M0 and keep them saturated.
+     - blocker
+     - VBCP is one thick-oxide PMOS diode below VDD, 0.66 V at ss, -20 C and 0.42 V at
+       ff, 85 C, so the copies stay saturated at 1.4 uA. The copies' error at 30 nA on
+       the fast, hot corner is budgeted (+1.4 %).
+     - magnitude rows at 1 uA and 30 nA on ff, 85 C; headroom row
+   * - R18
+     - Drain offsets add at ff, 85 C, 1.32 V.
+     - blocker
+     - PMOS cascode on DC, pin mirror output cascoded from its own VDD-referred line
+       (VBCI), hv return at L = 10 um. The magnitude bench prints the offsets stage by
+       stage at 45 degrees with their sum (core and copy together, because the
+       extracted core's devices are renumbered).
+     - magnitude rows at ff, 85 C; sum at 30 nA +5.9 % and at 100 nA +1.9 %
+   * - R19
+     - The window budget left out the signal path's own error.
+     - serious
+     - The testmode bench prints the signal path's error at each code beside both
+       decision margins. Its worst is -2.8 % at code 3 on ss, -20 C, over the 1 % the
+       plan allows, but the margins at that code stay above 2 %, because the high
+       reference sits further from Iout than the low one.
+     - rows window_low_margin, window_high_margin, test_mode_error and test_mode_pass
+   * - R20
+     - Switching a grounded DAC gate line onto VBN would collapse it at test entry.
+     - serious
+     - The DAC's gate line is its own hv diode of 46 cells, fed from a local PMOS line
+       that VBN sets through one gate, and stays biased in every mode. Codes only steer
+       current between the output and VDD. At entry on ss the line moves 22 mV and VBN
+       less than 0.1 mV. With the DAC off the pin leakage is 38 pA at ff, 85 C.
+     - testmode rows at ss, -20 C from reset; magnitude bench prints leak_na
+   * - R21
+     - The settling rule of summed time constants cannot be met at the sizes the
+       mismatch budget asks for.
+     - serious
+     - Settling is held by the bench. The return line, which sets the slowest pole, is
+       kept at 150u/10u (W/L 200u/10u read 16.9 us on the fast, hot corner).
+     - settling row at every corner, 13.7 us at ff, 85 C against the 15 us target

@@ -56,7 +56,7 @@ def main():
     right.legend()
     right.set_title("error against amplitude, DAC off")
 
-    figure.suptitle("ditvecmag, schematic, tt 27 C 1.2 V")
+    figure.suptitle("ditvecmag, extracted core in the whole circuit, tt 27 C 1.2 V")
     figure.tight_layout()
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "doc/typical.png")
     figure.savefig(out, dpi=90)

@@ -10,87 +10,123 @@ it sit the input and output mirrors, a beta-multiplier bias, a test DAC with win
 references, a current comparator and a small SystemVerilog test sequencer.
 
 ```
- IN1 ─[inmirror]─ Q1 ┐                          ┌─ IOUT      (to the chip)
-                     ├─[tlcore]─ DC ─[outmirror]─┼─ IOUT_PAD  (to sg13g2_IOPadAnalog)
- IN2 ─[inmirror]─ Q2 ┘                          └─ ICMP ─┐
-   ▲    ▲                                                 [comparator]── CMP ──► sequencer
-   └─┬──┘ test currents (EN1, EN2)   IREF (1.35 or 1.48 × Itest) ──┘               │
-   [testdac] ◄── D0, D1, SEL_HI ◄───────────────────────────────────────────────┘
-   [bias] ── VBN (DAC units, follower sinks), VBP (comparator), VBCP (cascode on DC)
+ IN1 ─[inmirror]─ Q1 ┐                   ┌─[outmirror]─ IOUT      (sourced, to the chip)
+                     ├─[tlcore]─ O1..O3 ─┼─[outmirror]─ IOUT_PAD  (sourced, to sg13g2_IOPadAnalog)
+ IN2 ─[inmirror]─ Q2 ┘    DC ─ cascode   └─[outmirror]─ ICMP ──┐
+   ▲    ▲                     to VSS                            [comparator]── CMP ──► sequencer
+   └─┬──┘ test currents (EN1, EN2)   IREF (sunk, 1.35 or 1.48 × Itest) ┘             │
+   [testdac] ◄── D0, D1, SEL_HI ◄──────────────────────────────────────────────────┘
+   [bias] ── VBN (DAC line), VBP (comparator), VBCP (output cascodes),
+             VBCD (cascode on DC), VBCI (pin cascodes)
 ```
 
-This revision is the first cut of the whole circuit on transistors. It does its job at
-the typical corner. The slow, cold and fast, hot corners still miss several rows, for
-the reasons given in `signoff/pending` and `doc/design_notes.rst`, and the core is not
-drawn yet.
+The loops are referenced to VDD. Each channel's current is copied at the pin by a
+long-channel PMOS mirror with a cascoded output, and returned into Qi by a thick-oxide
+NMOS mirror (sg13_hv_nmos, which leaks picoamperes at 85 C where the thin-oxide NMOS
+leaks hundreds of nanoamperes). The output is taken from three PMOS copies of M0 in
+M0's well, each behind a PMOS cascode, and MC1 and MC2 drain through a PMOS cascode to
+VSS. In test mode ICMP and the DAC's sunk reference meet on the comparator's input node
+with no mirror between them. The core (`cells/tlcore.sp`) is drawn by
+`scripts/layout/tlcore.py` from the kit's PCells as a common-centroid array with
+dummies, and every bench simulates its extracted netlist inside the whole circuit.
+
+![Layout of the translinear core, 122 x 61 um](doc/tlcore_layout.png)
+
+The picture comes from `make layout-png`.
 
 ## Results
 
-Every figure below comes from the schematic (no block is extracted yet) and from one run
-of `signoff run signoff/ditvecmag.toml` on this revision, the run that CI makes (its
-report is `build/signoff/ditvecmag/report.json`). Corners: tt is tt, 27 C, 1.2 V; ss is
-ss, -20 C, 1.08 V; ff is ff, 85 C, 1.32 V. Rows marked "own" are the project's, not the
-specification's.
+The figures below come from one run of `signoff run signoff/ditvecmag.toml` on this
+revision (its report is `build/signoff/ditvecmag/report.json`). Every bench simulates
+the extracted core (capacitance only, from Magic) inside the whole circuit, with the
+other blocks as schematics. The sign-off labels these rows "met on the schematic",
+because it calls a netlist extracted only when every block is. Corners: tt is tt, 27 C,
+1.2 V; ss is ss, -20 C, 1.08 V; ff is ff, 85 C, 1.32 V. Rows marked "own" are the
+project's, not the specification's.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 3.45 % | 62.5 % | 210.6 % | pending |
-| magnitude error at 30 nA (error_30n) | at most 8 % | 6.84 % | 0.65 % | 820.2 % | pending |
-| magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 3.45 % | | | unmet, gates nothing |
-| magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 39.0 % | | | unmet, gates nothing |
-| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 2.38 % | | | met |
-| settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 3.25 us | 3.73 us | 1.91 us | met |
-| overshoot after the steps (stability) | at most 10 % | 0.005 % | 0.000 % | 0.016 % | met |
-| start-up after a 10 us or 1 ms ramp (startup) | at most 50 us | 1.06 us | 5.20 us | 1.03 us | met |
-| Iout change over 1.08 to 1.32 V (supply_rejection) | at most 2 % | 1.43 % | 12.2 % | 3.72 % | pending |
-| supply current at 1 uA (supply_current) | at most 20 uA, tt | 7.64 uA | | | met |
-| least saturation margin at 1.4 uA (headroom) | at least 0 mV, ss | | -265 mV | | pending |
-| whole circuit, turning inputs, typical (function_typical) | at most 4 %, tt | 2.76 % | | | met |
-| whole circuit, turning inputs (function) | at most 4 % | 2.76 % | 15.2 % | 41.5 % | pending |
-| test-mode error, worst code (test_mode_error) | at most 5 % | 4.21 % | 36.0 % | 111.7 % | pending |
-| pass bit (test_mode_pass) | at least 1 | 1 | 0 | 0 | pending |
+| magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 1.93 % | 3.64 % | 1.98 % | met |
+| magnitude error at 30 nA (error_30n) | at most 8 % | 0.85 % | 0.15 % | 5.98 % | met |
+| magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 1.93 % | | | unmet by 0.43 %, gates nothing |
+| magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 1.34 % | | | met, gates nothing |
+| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 0.89 % | | | met |
+| settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 11.2 us | 9.5 us | 13.8 us | met |
+| overshoot after the steps (stability) | at most 10 % | 0.00001 % | 0.00001 % | 0.00002 % | met |
+| start-up after a 10 us ramp (startup; after 1 ms it is 0 us) | at most 50 us | 16.2 us | 24.3 us | 5.4 us | met |
+| Iout change over 1.08 to 1.32 V (supply_rejection) | at most 2 % | 0.38 % | 0.52 % | 0.32 % | met |
+| supply current at 1 uA (supply_current) | at most 20 uA, tt | 6.93 uA | | | met |
+| least saturation margin at 1.4 uA (headroom) | at least 0 mV, ss | | 37.6 mV | | met |
+| whole circuit, turning inputs, typical (function_typical) | at most 4 %, tt | 0.91 % | | | met |
+| whole circuit, turning inputs (function) | at most 4 % | 0.91 % | 1.63 % | 1.37 % | met |
+| test-mode error, worst code (test_mode_error) | at most 5 % | 1.76 % | 2.66 % | 1.90 % | met |
+| pass bit (test_mode_pass) | at least 1 | 1 | 1 | 1 | met |
 | model against transistors (model_agreement) | at most 0.5 %, tt | | | | pending, model not built |
 | sequencer bench, reset test, flow and slack (logic_*) | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | pending, not built |
-| own: final Iout error after start-up (startup_final_error) | at most 4 % | 2.08 % | 11.8 % | 41.5 % | pending |
-| own: bias current after start-up (startup_bias) | at most 3 % | 0.00004 % | 0.0006 % | 0.00004 % | met |
-| own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin) | at least 0 % | -2.05 % | | | pending |
-| own: code 0 high margin, mean less 3 sigma, 20 samples (window_high_margin) | at least 0 % | -7.18 % | | | pending |
+| own: final Iout error after start-up (startup_final_error) | at most 4 % | 0.30 % | 1.42 % | 0.81 % | met |
+| own: bias current after start-up (startup_bias) | at most 3 % | 0.00002 % | 0.0009 % | 0.0003 % | met |
+| own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin) | at least 0 %, tt | 2.33 % | | | met |
+| own: code 0 high margin, mean less 3 sigma, 20 samples (window_high_margin) | at least 0 %, tt | 0.03 % | | | met |
 
-At the typical corner the magnitude error stays within 2.5 % down to 300 nA and grows
-toward low currents because of an output floor of about 11 nA at zero input, as the plot
-below shows (`make plots`, from the function and magnitude benches at tt).
+The core alone has a configuration of its own, `signoff/tlcore.toml` (kind analog), which
+runs the kit's DRC, LVS against `cells/tlcore.sp` and extraction, and holds the core's
+vector-length error at 45 degrees from 30 nA to 1 uA, with test currents at its ports,
+to 5 %. Its sign-off passes with 4.66 % (extracted, worst at ff), 7442 um2 and 466 fF of
+wiring. The script `scripts/layout/rules.py` measures LU.b and the spacing beside wide
+metal lines on the drawn core (`make rules`), because the kit's deck as run leaves its
+latch-up rules out. The core has no N+ area outside a well, so LU.b measures none there.
+
+Three figures are close to their limits and are where a change would show first: the
+error at 1 uA on the slow, cold corner (3.64 % against 4 %), the high window margin at
+the typical corner (0.03 % above zero) and the error at 30 nA on the fast, hot corner
+(5.98 % against 8 %). The architecture's own budgets, half of each limit, are not
+reached at those corners; `doc/design_notes.rst` records the attempts. Of the stretch
+rows, the 10 nA error is met at 1.34 %, and the error from 100 nA to 1 uA at the typical
+corner reads 1.93 % against 1.5 %.
+
+At the typical corner the error stays within 2 % from 10 nA to 1 uA, as the plot below
+shows (`make plots`, from the function and magnitude benches at tt with the extracted
+core). The bump of about 1 % near 12 degrees in the turning run does not appear in the static
+points, so it comes from the moving inputs. We have not traced it further.
 
 ![Iout against angle at 300 nA, and error against amplitude](doc/typical.png)
+
+The crossings of the specification's ranges (slow and cold at high supply, fast and hot
+at low supply, slow and hot, and the passives against the transistors) are run outside
+CI by `make crossings`, and their figures are in `doc/crossings.rst`.
 
 ## Using it
 
 `signoff` is a tool this project needs. It runs the benches at every corner and holds
 each figure to the specification, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+`signoff/pending`, which on this revision holds the model and the sequencer's bench and
+flow, still to be built.
 
-On a fresh machine with the kit, ngspice, Icarus Verilog and `signoff` installed, two
-commands do all the set-up:
+On a fresh machine with the kit, ngspice, Icarus Verilog, KLayout, Magic, netgen and
+`signoff` installed, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the sequencer, runs the whole circuit at the typical corner with the inputs turning from 0 to 90 degrees at 300 nA, and prints Iout against angle |
-| `make test` | runs the project's own tests (the measurement script of the step benches) |
+| `make demo` | builds the sequencer and the core's layout, runs the whole circuit at the typical corner with the inputs turning from 0 to 90 degrees at 300 nA, and prints Iout against angle |
+| `make test` | runs the project's own tests (the step measurement, the rule script and the core replica) |
 
-`make signoff` runs the whole sign-off, `make early` prints the Early voltages of
-`doc/early_voltages.rst`, and `make lock` copies the locked limits. CI (`.ci/run`) installs
-what it uses, builds everything, runs `signoff run` on each configuration in `signoff/`,
-prints `signoff/pending` and runs `make test`. On this revision two runs took 139 s and 185 s up to the end of the sign-off, and the tests a few seconds more, on the
-8-core machine of the session that made it.
+`make signoff` runs the whole sign-off, `make layout` draws the core into
+`build/layout/tlcore.gds`, `make rules` measures LU.b and the wide-line spacing on it,
+`make early` prints the Early voltages of `doc/early_voltages.rst`, `make crossings` runs
+the crossings of `doc/crossings.rst`, and `make lock` copies the locked limits. CI
+(`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
+script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
+and runs `make test`. CI_WALL_TIME
 
 ## Pins
 
 | pin | direction | use |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IN1, IN2 | current sink | channel currents, 0 to 1.4 uA, pin near VDD minus one PMOS VSG |
-| IOUT | current sink | magnitude to the chip, loaded by a PMOS diode |
-| IOUT_PAD | current sink | copy of IOUT for the analog pad |
+| IN1, IN2 | current sink | channel currents, 0 to 1.4 uA, pin at VDD minus one PMOS VSG (0.5 V or more below VDD at 1.4 uA on the slow, cold corner) |
+| IOUT | current source | magnitude to the chip, compliance 0 to VDD - 0.35 V at 1.4 uA |
+| IOUT_PAD | current source | copy of IOUT for the analog pad |
 | EN1, EN2 | digital in | steer the test current into IN1 and IN2 |
 | D0, D1, SEL_HI, CMP_EN | digital in | test code, reference select and comparator enable, from the sequencer |
 | CMP | digital out | 1 when ICMP exceeds IREF |
@@ -101,7 +137,9 @@ prints `signoff/pending` and runs `make test`. On this revision two runs took 13
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ditvecmag.sp` |
 | `rtl/test_sequencer.sv` | the test sequencer, run in ngspice through d_cosim and Icarus |
-| `benches/` | ngspice decks, one a figure group, and `measure.py` for the step benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of `measure.py`, and the planted fault under `tests/faults/` |
-| `doc/` | design review findings, design notes and the Early-voltage table |
+| `benches/` | ngspice decks, `measure.py` for the step benches, and `core_replica.sp`, typed out by `scripts/core_replica.py` |
+| `scripts/layout/` | the core's layout script, the picture script and the LU.b and wide-line rule script |
+| `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tests/` | tests of the scripts, their layout cases under `tests/cases/`, and the planted faults under `tests/faults/` |
+| `doc/` | design review findings, design notes, the Early-voltage table, the crossings and the pictures |
