@@ -31,26 +31,16 @@ foreach angle 0 45 90
   op
 
 * core replicas at the core's own net voltages, then the same point again
-  let at_vdd = v(vdd)
-  let at_p1 = v(xdut.xcore.p1)
-  let at_p2 = v(xdut.xcore.p2)
-  let at_n0 = v(xdut.xcore.n0)
-  let at_q1 = v(xdut.q1)
-  let at_q2 = v(xdut.q2)
-  let at_dc = v(xdut.dc)
-  let at_o1 = v(xdut.o1)
-  let at_o2 = v(xdut.o2)
-  let at_o3 = v(xdut.o3)
-  alter vr_vdd dc = $&at_vdd
-  alter vr_p1 dc = $&at_p1
-  alter vr_p2 dc = $&at_p2
-  alter vr_n0 dc = $&at_n0
-  alter vr_q1 dc = $&at_q1
-  alter vr_q2 dc = $&at_q2
-  alter vr_dc dc = $&at_dc
-  alter vr_o1 dc = $&at_o1
-  alter vr_o2 dc = $&at_o2
-  alter vr_o3 dc = $&at_o3
+  let at = v(vdd)
+  alter vr_vdd dc = $&at
+  foreach net p1 p2 n0
+    let at = v(xdut.xcore.$net)
+    alter vr_$net dc = $&at
+  end
+  foreach net q1 q2 dc o1 o2 o3
+    let at = v(xdut.$net)
+    alter vr_$net dc = $&at
+  end
   op
 
   foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc

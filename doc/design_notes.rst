@@ -153,7 +153,9 @@ Operating points without the transient fallback
 
 Once the benches stopped accepting ngspice's transient fallback, the supply sweep failed
 at the first point on the slow, cold corner and at 1.11 V at the typical one, and so did
-the start-up bench's operating point. Source and gmin stepping with more steps did not
+the start-up bench's operating point. The sweep at the typical corner still failed with
+the first cut's lv test DAC in place and passed without it; the hv DAC that replaced it
+sweeps cleanly. Source and gmin stepping with more steps did not
 help. A 1 TOhm shunt on every node (rshunt = 1e12, 1 pA at 1 V against 10 nA of the
 smallest input) converges them. It is set once in the configuration's spice options.
 
@@ -194,8 +196,9 @@ ratio needs no mirror. Its cascodes double as the switches, steering each group 
 output or to VDD, so a code change does not move the gate line. The comparator holds its
 one input node, where ICMP and IREF meet, at one hv VGS (0.45 to 0.63 V over the
 corners) with a follower of each polarity, and no thin-oxide NMOS touches that node.
-With 20 samples at the typical corner the margins have a sigma near 1.1 %, and the high
-margin keeps only 0.03 % above three sigma. Iout sits about 1 % high in the window at
+In the sign-off run recorded in the README (extracted core, 20 samples at the typical
+corner) the margins have a sigma near 1.1 %, and the high margin keeps only 0.03 %
+above three sigma. Iout sits about 1 % high in the window at
 code 0, mostly because the idle channels' 1 GOhm source networks draw about 0.9 nA from
 each pin, which adds to the test current as the signal path sees it.
 

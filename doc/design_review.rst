@@ -220,13 +220,15 @@ run recorded in the README, with the extracted core.
      - serious
      - The DAC's gate line is its own hv diode of 46 cells, fed from a local PMOS line
        that VBN sets through one gate, and stays biased in every mode. Codes only steer
-       current between the output and VDD. At entry on ss the line moves 22 mV and VBN
-       less than 0.1 mV. With the DAC off the pin leakage is 38 pA at ff, 85 C.
+       current between the output and VDD. At entry on ss the line moved 22 mV and VBN
+       less than 0.1 mV (testmode bench on the schematic while the DAC was designed).
+       With the DAC off the pin leakage is 38 pA at ff, 85 C.
      - testmode rows at ss, -20 C from reset; magnitude bench prints leak_na
    * - R21
      - The settling rule of summed time constants cannot be met at the sizes the
        mismatch budget asks for.
      - serious
      - Settling is held by the bench. The return line, which sets the slowest pole, is
-       kept at 150u/10u (W/L 200u/10u read 16.9 us on the fast, hot corner).
+       kept at 150u/10u (200u/10u read 16.9 us on the fast, hot corner in a single
+       settling run on the schematic).
      - settling row at every corner, 13.7 us at ff, 85 C against the 15 us target
