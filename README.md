@@ -117,8 +117,8 @@ On a fresh machine with the kit, ngspice, Icarus Verilog, KLayout, Magic, netgen
 the crossings of `doc/crossings.rst`, and `make lock` copies the locked limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. On this revision one run on a clean clone with an empty HOME took 3 min 32 s in all,
-203 s of it up to the end of the sign-off, on the 8-core machine of the session that
+and runs `make test`. On this revision one run on a clean clone with an empty HOME took 4 min 2 s in all,
+232 s of it up to the end of the sign-off, on the 8-core machine of the session that
 made it. Its figures equal those in the table above.
 
 ## Pins
