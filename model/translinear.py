@@ -1,0 +1,86 @@
+"""The vector-length loops and the mirrors around them, Charge-Based MOS Transistor Modeling,
+section 8.4.3."""
+
+import numpy as np
+from scipy.optimize import brentq
+
+
+def ideal_vector_length(i1, i2):
+    """I0 = sqrt(I1^2 + I2^2), eq. 8.41."""
+    return np.hypot(i1, i2)
+
+
+def mirror_gain(v_out, v_in, early):
+    """Copy over input of a mirror whose output drain sits at v_out and diode at v_in."""
+    return 1.0 + (v_out - v_in) / early
+
+
+def loop_currents(i0, vsg_loop, vsg_m0, device, vsd_c, early_c):
+    """Current of MC from its loop, VSG(MB) + VSG(MA) = VSG(M0) + VSG(MC) (eq. 8.33).
+
+    Each device sits in a well on its source, so the non-alternated loop holds as it is.
+    """
+    return device.current(2.0 * vsg_loop - vsg_m0, vsd_c, early_c)
+
+
+def core(i1, i2, device, vdd, v_dc, early_c, mismatch=None):
+    """I0 and VSG(M0) of the core for loop currents i1 and i2.
+
+    v_dc(i0) is the cascode's drain level DC, early_c(i) the Early voltage of MC at its own
+    current. mismatch maps MB1, MA1, MB2, MA2, M0, MC1, MC2 to a threshold shift in V.
+    """
+    shift = mismatch or {}
+    loops = []
+    for k, current in ((1, i1), (2, i2)):
+        if current <= 0:
+            loops.append(None)
+            continue
+        vsg = device.diode_vsg(current)
+        loops.append((vsg + shift.get(f"MB{k}", 0.0)) + (vsg + shift.get(f"MA{k}", 0.0)))
+
+    def m0_vsg(i0):
+        return device.diode_vsg(i0) + shift.get("M0", 0.0)
+
+    def residual(i0):
+        vsg_m0 = m0_vsg(i0)
+        total = -i0
+        for k, loop in enumerate(loops, start=1):
+            if loop is None:
+                continue
+            vsg_c = loop - vsg_m0 - shift.get(f"MC{k}", 0.0)
+            vsd_c = vdd - vsg_m0 - v_dc(i0)
+            total += device.current(vsg_c, vsd_c, early_c(i0 / 2.0))
+        return total
+
+    guess = ideal_vector_length(i1, i2)
+    i0 = brentq(residual, 0.3 * guess, 3.0 * guess, xtol=guess * 1e-10)
+    return i0, m0_vsg(i0)
+
+
+def output_copy(i0, vsg_m0, device, vdd, v_o1, early_o, mismatch=None):
+    """Current of MO1, a copy of M0 whose drain sits at O1, under the output cascode."""
+    shift = (mismatch or {}).get("MO1", 0.0)
+    vsd = vdd - v_o1(i0)
+    return float(device.current(vsg_m0 - shift, vsd, early_o(i0)))
+
+
+def loop_mismatch(terms):
+    """Relative sigma of a loop's lambda, eq. 8.37: terms are gm/ID times the threshold sigma
+    of each single device (the book's half pair variance), so that sigma = sqrt(sum terms^2)."""
+    return float(np.sqrt(np.sum(np.square(terms))))
+
+
+def vector_length_sigma(angle, loop1, loop2, m0, copy, channel1, channel2):
+    """Relative sigma of Iout at one angle, M0 being in both loops and the copy's reference.
+
+    loop1 and loop2 hold the terms of MBk, MAk and MCk, m0 and copy those of M0 and MO1, and
+    channelk that of the pin mirror and return of channel k. With lambda from eq. 8.36,
+    I0^2 = I1^2 / lambda1 + I2^2 / lambda2, so ln I0 moves by -c^2/2 d(ln lambda1) -
+    s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1.
+    """
+    c2, s2 = np.cos(angle) ** 2, np.sin(angle) ** 2
+    own = (c2 / 2) ** 2 * loop_mismatch(loop1) ** 2 + (s2 / 2) ** 2 * loop_mismatch(loop2) ** 2
+    m0_weight = 1.0 - (c2 + s2) / 2
+    variance = own + (m0_weight * m0) ** 2 + copy ** 2
+    variance += (c2 * channel1) ** 2 + (s2 * channel2) ** 2
+    return float(np.sqrt(variance))
