@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean plots
+.PHONY: all setup lock demo early crossings test signoff clean surface plots
 
 all: rtl
 
@@ -48,12 +48,22 @@ signoff: rtl layout
 clean:
 	rm -rf build spec
 
-# doc/typical.png, written by scripts/plot_typical.py from runs at the typical corner
-plots: layout
-	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
-	signoff sim $(CONFIG) function --corner $(TYPICAL)
-	signoff sim $(CONFIG) magnitude --corner $(TYPICAL)
-	python3 scripts/plot_typical.py doc/typical.png
+# The model's error surface over angle and amplitude at the three corners, for records
+# too long for CI (doc/error_surface.txt), and the datasheet's plots in doc/.
+PLOTS := build/plots
+MATPLOTLIB := python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+
+surface: setup rtl layout
+	for corner in $(CORNERS); do \
+	  MODEL_SURFACE=1 signoff sim $(CONFIG) model --corner $$corner --out $(PLOTS)/model/$$corner || exit 1; \
+	done
+	python3 scripts/plot_datasheet.py surface $(PLOTS) doc/error_surface.txt
+
+plots: surface
+	$(MATPLOTLIB)
+	signoff sim $(CONFIG) magnitude function settling -j 3 --out $(PLOTS)/main
+	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 20 --out $(PLOTS)/mismatch
+	python3 scripts/plot_datasheet.py plots $(PLOTS) doc
 
 # Drawn translinear core and its picture (doc/tlcore_layout.png)
 KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

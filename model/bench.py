@@ -355,10 +355,9 @@ def bench():
     print(f"gap_pct = {gap:.3f}")
 
     # make surface asks for the whole error surface as well
-    target = os.environ.get("MODEL_SURFACE")
-    if target:
-        with open(target, "a") as handle:
-            handle.write(surface(p, os.environ.get("SIGNOFF_CORNER", "")) + "\n")
+    if os.environ.get("MODEL_SURFACE"):
+        text = surface(p, os.environ.get("SIGNOFF_CORNER", ""))
+        (corner.workdir / "surface.txt").write_text(text)
 
 
 def surface(p, name):

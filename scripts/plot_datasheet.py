@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Datasheet plots and the model's error surface, from the runs that make plots leaves in build/plots."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ["tt_27C_1v20", "ss_m20C_1v08", "ff_85C_1v32"]
+TYPICAL = CORNERS[0]
+COLORS = {"tt_27C_1v20": "tab:blue", "ss_m20C_1v08": "tab:green", "ff_85C_1v32": "tab:red"}
+LABELS = {"tt_27C_1v20": "tt, 27 C, 1.2 V", "ss_m20C_1v08": "ss, -20 C, 1.08 V", "ff_85C_1v32": "ff, 85 C, 1.32 V"}
+
+
+def run_folder(runs, group, bench, corner):
+    # the model runs one corner an output folder, because its row names only tt
+    folder = runs / group / corner if group == "model" else runs / group
+    path = folder / "spec" / bench / corner
+    if not path.is_dir():
+        raise SystemExit(f"{path} is missing: run make plots")
+    return path
+
+
+def read_surface(runs, corner):
+    """Model error in % against (amplitude in nA, angle in degrees)."""
+    lines = (run_folder(runs, "model", "model", corner) / "surface.txt").read_text().splitlines()
+    angles = [int(word) for word in lines[1].split()[1:]]
+    table = {}
+    for line in lines[2:]:
+        words = line.split()
+        if words:
+            table[float(words[0])] = dict(zip(angles, (float(w) for w in words[1:])))
+    return table
+
+
+def read_points(runs, corner):
+    """Transistor error in % against (amplitude, angle) from the magnitude bench."""
+    log = (run_folder(runs, "main", "magnitude", corner) / "run.log").read_text()
+    points = {}
+    for match in re.finditer(r"^point (\S+) (\S+) iout (\S+) err (\S+)", log, re.MULTILINE):
+        amplitude, angle, iout = float(match.group(1)), int(match.group(2)), float(match.group(3))
+        points[(amplitude, angle)] = 100 * (iout / amplitude - 1)
+    if not points:
+        raise SystemExit(f"no magnitude points at {corner}")
+    return points
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def write_surface(runs, target):
+    text = ["Model error of Iout in % of the input magnitude, over angle (columns, degrees) and",
+            "amplitude (rows, nA), from the Python model alone with its parameters taken from",
+            "block simulations at each corner. Made by 'make surface' (MODEL_SURFACE=1 signoff sim",
+            "signoff/ditvecmag.toml model --corner CORNER), extracted core, DAC off.", ""]
+    for corner in CORNERS:
+        text.append((run_folder(runs, "model", "model", corner) / "surface.txt").read_text())
+    Path(target).write_text("\n".join(text))
+
+
+def plot_error_amplitude(plt, runs, target):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.3), sharey=True)
+    for axis, angle in zip(axes, (0, 45)):
+        for corner in CORNERS:
+            surface = read_surface(runs, corner)
+            amplitudes = sorted(surface)
+            axis.semilogx(amplitudes, [surface[a][angle] for a in amplitudes], color=COLORS[corner],
+                          label=f"{LABELS[corner]}, model")
+            points = read_points(runs, corner)
+            measured = sorted(a for a, b in points if b == angle)
+            axis.semilogx([1e9 * a for a in measured], [points[(a, angle)] for a in measured], "o",
+                          color=COLORS[corner], markersize=4, label=f"{LABELS[corner]}, transistors")
+        axis.plot([100, 1000], [4, 4], "--", color="grey", linewidth=0.8)
+        axis.plot([100, 1000], [-4, -4], "--", color="grey", linewidth=0.8)
+        axis.axhline(0, color="black", linewidth=0.5)
+        axis.set_title(f"{angle} degrees")
+        axis.set_xlabel("amplitude (nA)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("Iout error (% of reading)")
+    axes[0].set_ylim(-5, 8)
+    axes[1].legend(fontsize=6, loc="upper right")
+    figure.suptitle("error against amplitude: transistors with the extracted core (dots), model (lines)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def plot_rotation(plt, runs, target):
+    data = read_wrdata(run_folder(runs, "main", "function", TYPICAL) / "function.txt")
+    time = data["time"]
+    keep = (time >= 20e-6) & (time <= 200e-6)
+    angle = 90 * (time[keep] - 20e-6) / 180e-6
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.plot(angle, 1e9 * data["iout"][keep], color="tab:blue")
+    axis.set_xlabel("angle (degrees)")
+    axis.set_ylabel("Iout (nA)", color="tab:blue")
+    axis.set_ylim(285, 315)
+    twin = axis.twinx()
+    twin.plot(angle, data["error"][keep], color="tab:red", linewidth=0.8)
+    twin.set_ylabel("error (% of reading)", color="tab:red")
+    twin.set_ylim(-5, 5)
+    axis.set_title("300 nA turning from 0 to 90 degrees in 180 us, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def plot_settling(plt, runs, target):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        data = read_wrdata(run_folder(runs, "main", "settling", corner) / "settling.txt")
+        axis.plot(1e6 * data["time"], 1e9 * data["iout"], color=COLORS[corner], label=LABELS[corner],
+                  linewidth=0.9)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("Iout (nA)")
+    axis.set_xlim(30, 160)
+    axis.legend(fontsize=7)
+    axis.set_title("steps between 1 uA and 100 nA at 45 degrees", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def mismatch_samples(runs):
+    values = run_folder(runs, "mismatch", "mismatch", TYPICAL).parents[1] / "values.csv"
+    samples = []
+    with open(values) as handle:
+        for row in csv.DictReader(handle):
+            if row.get("bench") == "mismatch" and row.get("figure") == "err_pct":
+                samples.append(float(row["value"]))
+    if len(samples) < 2:
+        raise SystemExit(f"{values} holds fewer than two mismatch samples")
+    return np.array(samples)
+
+
+def model_sigma(runs):
+    log = (run_folder(runs, "model", "model", TYPICAL) / "command.log").read_text()
+    match = re.search(r"^sigma_pct = (\S+)", log, re.MULTILINE)
+    if not match:
+        raise SystemExit("no sigma_pct in the model's typical run")
+    return float(match.group(1))
+
+
+def plot_mismatch(plt, runs, target):
+    samples = mismatch_samples(runs)
+    sigma = model_sigma(runs)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.hist(samples, bins=np.arange(-3, 3.01, 0.4), color="tab:blue", alpha=0.7,
+              label=f"{len(samples)} samples, sigma {np.std(samples, ddof=1):.2f} %")
+    grid = np.linspace(-3, 3, 200)
+    scale = len(samples) * 0.4 / (sigma * np.sqrt(2 * np.pi))
+    axis.plot(grid, scale * np.exp(-0.5 * ((grid - np.mean(samples)) / sigma) ** 2), color="tab:red",
+              label=f"model sigma {sigma:.2f} % about the same mean")
+    axis.set_xlabel("error at 300 nA, 45 degrees (% of reading)")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=7)
+    axis.set_title("mismatch, tt, fixed seeds", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
+def main():
+    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots"):
+        raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC")
+    runs = Path(sys.argv[2])
+    if sys.argv[1] == "surface":
+        write_surface(runs, sys.argv[3])
+        return
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    doc = Path(sys.argv[3])
+    plot_error_amplitude(plt, runs, doc / "error_amplitude.png")
+    plot_rotation(plt, runs, doc / "rotation.png")
+    plot_settling(plt, runs, doc / "settling.png")
+    plot_mismatch(plt, runs, doc / "mismatch.png")
+
+
+if __name__ == "__main__":
+    main()
