@@ -210,3 +210,15 @@ return is a plain diode and its cascode needs a lower line than the output casco
 The bias block gains VBCD and VBCI, and the output mirror VBCD, the gate line of the
 cascode on DC. The comparator has one input port, ICMP, on which the DAC's IREF output
 lands at the top level.
+
+Enable synchronisers
+--------------------
+
+EN1 and EN2 first reached the sequencer's state machine directly, on the assumption that
+the tester drives them from its own clock. Nothing guarantees that, so each enable now
+passes a two-flop synchroniser of its own, and the two are combined after the chains.
+The analog test path still takes EN1 and EN2 directly, and only the sequencer sees them
+two clocks late. In the testmode bench at the typical corner DONE now rises at 505 us
+rather than 485 us, well before the pass bit is read at 535 us, and the figures are
+unchanged. The logic bench raises EN2 1 ns before, at and 1 ns after a clock edge, and
+expects CMP_EN on the third edge that sees it high.

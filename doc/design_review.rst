@@ -70,7 +70,7 @@ First review
      - serious
      - Two-flop synchroniser with waits counted after it, eight settling clocks at code
        0, idle with PASS low on one enable.
-     - testmode rows from reset (PASS = 1 at tt); the logic bench is not built yet
+     - testmode rows from reset (PASS = 1 at tt); logic_bench and logic_reset rows
    * - R8
      - A headroom figure over every device cannot pass, because logic, off switches and
        the held comparator node sit at VDS = 0.
@@ -190,8 +190,8 @@ run recorded in the README, with the extracted core.
        rise and fall of SEL_HI and the rise of DONE before it reads the codes, and prints
        err_pct = 999 and pass = 0 otherwise (seen on a run cut short at 300 us while the
        bench was written).
-     - testmode, function and supply_current benches; the logic fault that stalls the
-       sequencer is not built yet
+     - testmode, function and supply_current benches; the planted fault that stalls the
+       sequencer after code 1 fails the logic_bench row
    * - R17
      - A fixed VBCP cannot both equalise the copies with M0 and keep them saturated.
      - blocker

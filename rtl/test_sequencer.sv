@@ -1,11 +1,12 @@
 `timescale 1ns / 1ns
 
-// Test-mode sequencer of ditvecmag. Once EN1 and EN2 are both high it lets the
+// Test-mode sequencer of ditvecmag. EN1, EN2 and CMP are asynchronous to CLK and
+// each passes a two-flop synchroniser. Once both enables are high it lets the
 // first test current settle for eight clocks, then steps the code D from 0 to 3
-// and checks the synchronised comparator against the low reference (must be 1
-// after five clocks) and the high reference (must be 0 after four clocks).
-// PASS is the AND of the eight checks, and it is held with DONE until an enable
-// falls or reset is asserted.
+// and checks the comparator against the low reference (must be 1 after five
+// clocks) and the high reference (must be 0 after four clocks). PASS is the AND
+// of the eight checks, and it is held with DONE until an enable falls or reset
+// is asserted.
 
 module test_sequencer (
     input  logic       CLK,
@@ -37,6 +38,8 @@ module test_sequencer (
     logic       reset_n;
     logic [1:0] cmp_sync;
     logic       cmp;
+    logic [1:0] en1_sync;
+    logic [1:0] en2_sync;
     logic       enable;
     logic [3:0] wait_count;
     logic [1:0] code;
@@ -60,8 +63,22 @@ module test_sequencer (
             cmp_sync <= {cmp_sync[0], CMP};
     end
 
-    assign cmp    = cmp_sync[1];
-    assign enable = EN1 && EN2;
+    assign cmp = cmp_sync[1];
+
+    // Enable synchronisers
+    // Each enable has its own chain and they are combined after it, so no gate
+    // sits in front of a first flop.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            en1_sync <= 2'b00;
+            en2_sync <= 2'b00;
+        end else begin
+            en1_sync <= {en1_sync[0], EN1};
+            en2_sync <= {en2_sync[0], EN2};
+        end
+    end
+
+    assign enable = en1_sync[1] && en2_sync[1];
 
     // Sequence
     always_ff @(posedge CLK or negedge reset_n) begin

@@ -1,0 +1,173 @@
+`timescale 1ns / 1ns
+
+// Reset test of the test sequencer: no output bit may stay unknown after reset
+
+module test_sequencer_reset_tb;
+
+    localparam int CLOCK_PERIOD = 10_000;
+    localparam int SEED         = 20_261_224;
+
+    logic       CLK;
+    logic       RST_N;
+    logic       EN1;
+    logic       EN2;
+    logic       CMP;
+    logic [1:0] D;
+    logic       SEL_HI;
+    logic       CMP_EN;
+    logic       PASS;
+    logic       DONE;
+
+    test_sequencer dut (.*);
+
+    // A second copy whose clock never runs, so that it also starts from power-up
+    logic       still_clk;
+    logic       still_rst_n;
+    logic [1:0] still_d;
+    logic       still_sel_hi;
+    logic       still_cmp_en;
+    logic       still_pass;
+    logic       still_done;
+
+    test_sequencer still (
+        .CLK    (still_clk),
+        .RST_N  (still_rst_n),
+        .EN1    (EN1),
+        .EN2    (EN2),
+        .CMP    (CMP),
+        .D      (still_d),
+        .SEL_HI (still_sel_hi),
+        .CMP_EN (still_cmp_en),
+        .PASS   (still_pass),
+        .DONE   (still_done)
+    );
+
+    // clock from power-up, starting from X
+    always begin
+        #(CLOCK_PERIOD / 2) CLK = 1'b1;
+        #(CLOCK_PERIOD / 2) CLK = 1'b0;
+    end
+
+    int unknown_outputs = 0;
+    int seed = SEED;
+
+    task automatic count_unknown(input string when, input logic [6:0] outputs);
+        int unknown;
+
+        unknown = 0;
+        foreach (outputs[bit_index])
+            if ($isunknown(outputs[bit_index]))
+                unknown++;
+        if (unknown > 0)
+            $display("%0d unknown output bits %s (D, SEL_HI, CMP_EN, PASS, DONE = %b)",
+                     unknown, when, outputs);
+        unknown_outputs += unknown;
+    endtask
+
+    function automatic logic [6:0] outputs();
+        return {D, SEL_HI, CMP_EN, PASS, DONE};
+    endfunction
+
+    // EN1, EN2 and CMP each become 0, 1 or X
+    function automatic logic arbitrary();
+        case ($unsigned($random(seed)) % 3)
+            0:       return 1'b0;
+            1:       return 1'b1;
+            default: return 1'bx;
+        endcase
+    endfunction
+
+    task automatic scramble_inputs();
+        EN1 = arbitrary();
+        EN2 = arbitrary();
+        CMP = arbitrary();
+    endtask
+
+    // Release lands in the middle of a clock period, with both enables low.
+    task automatic release_and_check(input string name);
+        @(negedge CLK);
+        EN1   = 1'b0;
+        EN2   = 1'b0;
+        RST_N = 1'b1;
+        for (int clock = 0; clock < 4; clock++) begin
+            @(posedge CLK);
+            #1;
+            CMP = arbitrary();
+            count_unknown($sformatf("%s, clock %0d after release", name, clock + 1), outputs());
+        end
+    endtask
+
+    // Cases
+
+    task automatic case_no_clock();
+        still_clk   = 1'bx;
+        still_rst_n = 1'bx;
+        #100;
+        still_rst_n = 1'b0;
+        #1;
+        count_unknown("in reset with the clock at X",
+                      {still_d, still_sel_hi, still_cmp_en, still_pass, still_done});
+        #100;
+        still_clk   = 1'b0;
+        still_rst_n = 1'b1;
+        #100;
+        still_rst_n = 1'b0;
+        #1;
+        count_unknown("in reset again with the clock held low",
+                      {still_d, still_sel_hi, still_cmp_en, still_pass, still_done});
+    endtask
+
+    task automatic case_running_clock_from_power_up();
+        RST_N = 1'bx;
+        for (int clock = 0; clock < 4; clock++) begin
+            @(posedge CLK);
+            #1;
+            scramble_inputs();
+        end
+        #3_700;
+        RST_N = 1'b0;
+        #1;
+        count_unknown("1 ns after reset fell with the clock running", outputs());
+        for (int clock = 0; clock < 3; clock++) begin
+            @(posedge CLK);
+            #1;
+            scramble_inputs();
+            count_unknown($sformatf("in reset, clock %0d", clock + 1), outputs());
+        end
+        release_and_check("from power-up");
+    endtask
+
+    task automatic case_reset_after_arbitrary_inputs();
+        for (int clock = 0; clock < 40; clock++) begin
+            @(posedge CLK);
+            #(1 + $unsigned($random(seed)) % (CLOCK_PERIOD - 2));
+            scramble_inputs();
+        end
+        #2_300;
+        RST_N = 1'b0;
+        #1;
+        count_unknown("1 ns after reset fell after arbitrary inputs", outputs());
+        @(posedge CLK);
+        #1;
+        count_unknown("in reset after arbitrary inputs", outputs());
+        release_and_check("after arbitrary inputs");
+    endtask
+
+    initial begin
+        EN1 = 1'bx;
+        EN2 = 1'bx;
+        CMP = 1'bx;
+        case_no_clock();
+        case_running_clock_from_power_up();
+        case_reset_after_arbitrary_inputs();
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+    initial begin
+        #(200 * CLOCK_PERIOD);
+        $fatal(1, "reset test stopped after 200 clock periods");
+    end
+
+endmodule

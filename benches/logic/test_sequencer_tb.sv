@@ -1,0 +1,405 @@
+`timescale 1ns / 1ns
+
+// Self-checking testbench of the test sequencer around a model of the analog test path
+
+module test_sequencer_tb;
+
+    // clock and sequence lengths, in clocks
+    localparam int CLOCK_PERIOD    = 10_000;
+    localparam int SETTLE_CLOCKS   = 8;
+    localparam int LOW_CLOCKS      = 5;
+    localparam int HIGH_CLOCKS     = 4;
+    localparam int SEQUENCE_CLOCKS = 60;
+    localparam int BENCH_CLOCKS    = 5_000;
+
+    // window references, in units of Itest
+    localparam real LOW_REFERENCE  = 1.35;
+    localparam real HIGH_REFERENCE = 1.48;
+
+    // comparator decision time, off the clock grid
+    localparam int COMPARATOR_DELAY = 3_300;
+
+    logic       CLK = 1'b0;
+    logic       RST_N;
+    logic       EN1;
+    logic       EN2;
+    logic       CMP;
+    logic [1:0] D;
+    logic       SEL_HI;
+    logic       CMP_EN;
+    logic       PASS;
+    logic       DONE;
+
+    test_sequencer dut (.*);
+
+    always #(CLOCK_PERIOD / 2) CLK = ~CLK;
+
+    int clock_count = 0;
+
+    always @(posedge CLK) clock_count++;
+
+    // Scoreboard
+
+    int failures = 0;
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $time, message);
+        end
+    endtask
+
+    // Analog test path model
+    // Itest per code and Iout at the typical corner, in nA. ICMP is a copy of Iout,
+    // and the comparator is held low while CMP_EN is low.
+
+    real itest_na [0:3] = '{100.0, 300.0, 500.0, 700.0};
+    real iout_na  [0:3];
+
+    task automatic set_nominal_currents();
+        iout_na[0] = 143.0;
+        iout_na[1] = 422.6;
+        iout_na[2] = 698.2;
+        iout_na[3] = 971.2;
+    endtask
+
+    function automatic logic comparator_decision(input logic [1:0] code, input logic high,
+                                                 input logic enabled);
+        real reference_na;
+
+        if (enabled !== 1'b1 || $isunknown(code) || $isunknown(high))
+            return 1'b0;
+        reference_na = (high ? HIGH_REFERENCE : LOW_REFERENCE) * itest_na[code];
+        return iout_na[code] > reference_na;
+    endfunction
+
+    // Comparator response
+    // By default CMP follows the decision after COMPARATOR_DELAY. With answer_edge
+    // set, it follows at the answer_edge-th clock edge after the decision changed,
+    // moved by answer_offset ns (-1 or +1), to place its edge next to a clock edge.
+
+    int   answer_edge   = 0;
+    int   answer_offset = 0;
+    logic decision;
+    logic cmp_model = 1'b0;
+    int   decision_count = 0;
+
+    task automatic respond(input logic value, input int id);
+        if (answer_edge > 0) begin
+            repeat (answer_edge - 1) @(posedge CLK);
+            #(CLOCK_PERIOD + answer_offset);
+        end else begin
+            #(COMPARATOR_DELAY);
+        end
+        if (id == decision_count)
+            cmp_model = value;
+    endtask
+
+    always @(D or SEL_HI or CMP_EN) begin
+        decision = comparator_decision(D, SEL_HI, CMP_EN);
+        decision_count++;
+        fork
+            respond(decision, decision_count);
+        join_none
+    end
+
+    assign CMP = cmp_model;
+
+    // Sequence monitor
+    // Sampled 1 ns after each clock edge: D steps 0 to 3, SEL_HI rises once per code
+    // after the right number of clocks, and PASS is never high without DONE.
+
+    logic [1:0] last_d       = 2'd0;
+    logic       last_sel_hi  = 1'b0;
+    logic       last_cmp_en  = 1'b0;
+    logic       last_done    = 1'b0;
+    int         mark         = 0;
+    int         sel_hi_rises = 0;
+
+    always @(posedge CLK) begin
+        #1;
+        check(!(PASS === 1'b1 && DONE !== 1'b1), "PASS high while DONE is low");
+        check(!(CMP_EN === 1'b1 && DONE === 1'b1), "CMP_EN high with DONE");
+
+        if (CMP_EN !== 1'b1 && last_cmp_en === 1'b1 && DONE !== 1'b1)
+            sel_hi_rises = 0;
+
+        if (CMP_EN === 1'b1 && last_cmp_en !== 1'b1) begin
+            check(D === 2'd0 && SEL_HI === 1'b0, "sequence starts away from code 0, low reference");
+            sel_hi_rises = 0;
+            mark         = clock_count;
+        end
+
+        if (SEL_HI === 1'b1 && last_sel_hi !== 1'b1) begin
+            check(D === sel_hi_rises[1:0] && sel_hi_rises < 4,
+                  $sformatf("SEL_HI rises at code %0d as rise %0d", D, sel_hi_rises + 1));
+            check(clock_count - mark == (sel_hi_rises == 0 ? SETTLE_CLOCKS + LOW_CLOCKS : LOW_CLOCKS),
+                  $sformatf("SEL_HI rises %0d clocks after the last step", clock_count - mark));
+            sel_hi_rises++;
+            mark = clock_count;
+        end
+
+        if (SEL_HI !== 1'b1 && last_sel_hi === 1'b1 && (CMP_EN === 1'b1 || DONE === 1'b1)) begin
+            check(clock_count - mark == HIGH_CLOCKS,
+                  $sformatf("SEL_HI high for %0d clocks", clock_count - mark));
+            if (sel_hi_rises < 4)
+                check(DONE === 1'b0 && D === sel_hi_rises[1:0], $sformatf("next code %0d", D));
+            else
+                check(DONE === 1'b1 && CMP_EN === 1'b0, "DONE rises as the last check ends");
+            mark = clock_count;
+        end
+
+        if (D !== last_d)
+            check((D === last_d + 2'd1 && last_sel_hi === 1'b1 && SEL_HI === 1'b0) ||
+                  (D === 2'd0 && CMP_EN !== 1'b1),
+                  $sformatf("D steps from %0d to %0d", last_d, D));
+
+        if (DONE === 1'b1 && last_done !== 1'b1)
+            check(sel_hi_rises == 4 && last_sel_hi === 1'b1,
+                  $sformatf("DONE rises after %0d SEL_HI rises", sel_hi_rises));
+
+        last_d      = D;
+        last_sel_hi = SEL_HI;
+        last_cmp_en = CMP_EN;
+        last_done   = DONE;
+    end
+
+    // Helpers
+
+    task automatic check_idle(input string when);
+        check(D === 2'd0 && SEL_HI === 1'b0 && CMP_EN === 1'b0 && PASS === 1'b0 && DONE === 1'b0,
+              $sformatf("not idle %s (D=%b SEL_HI=%b CMP_EN=%b PASS=%b DONE=%b)",
+                        when, D, SEL_HI, CMP_EN, PASS, DONE));
+    endtask
+
+    // Inputs change in the middle of a clock period unless a case says otherwise.
+    task automatic mid_period();
+        @(negedge CLK);
+    endtask
+
+    task automatic start_sequence();
+        mid_period();
+        sel_hi_rises = 0;
+        EN1 = 1'b1;
+        EN2 = 1'b1;
+    endtask
+
+    task automatic stop_sequence();
+        mid_period();
+        EN1 = 1'b0;
+        EN2 = 1'b0;
+        repeat (3) @(posedge CLK);
+        #1;
+        check_idle("three clocks after the enables fell");
+    endtask
+
+    task automatic wait_done(output bit finished);
+        finished = 1'b0;
+        for (int clock = 0; clock < SEQUENCE_CLOCKS && !finished; clock++) begin
+            @(posedge CLK);
+            #1;
+            finished = (DONE === 1'b1);
+        end
+    endtask
+
+    task automatic wait_sel_hi_rises(input int count);
+        for (int clock = 0; clock < SEQUENCE_CLOCKS && sel_hi_rises < count; clock++)
+            @(posedge CLK);
+        #2;
+        check(sel_hi_rises >= count, $sformatf("SEL_HI rose %0d of %0d times", sel_hi_rises, count));
+    endtask
+
+    task automatic expect_result(input string name, input bit expect_pass);
+        bit finished;
+
+        wait_done(finished);
+        check(finished, {name, ": DONE within the sequence's clocks"});
+        if (finished) begin
+            check(PASS === expect_pass, $sformatf("%s: PASS = %b", name, PASS));
+            check(sel_hi_rises == 4, $sformatf("%s: SEL_HI rose %0d times", name, sel_hi_rises));
+            repeat (3) @(posedge CLK);
+            #1;
+            check(DONE === 1'b1 && PASS === expect_pass && CMP_EN === 1'b0,
+                  {name, ": DONE and PASS held"});
+        end
+    endtask
+
+    task automatic run_sequence(input string name, input bit expect_pass);
+        start_sequence();
+        expect_result(name, expect_pass);
+        stop_sequence();
+    endtask
+
+    task automatic hold_idle(input string name, input int clocks);
+        for (int clock = 0; clock < clocks; clock++) begin
+            @(posedge CLK);
+            #1;
+            check_idle(name);
+        end
+    endtask
+
+    // Cases
+
+    task automatic case_all_pass();
+        set_nominal_currents();
+        run_sequence("all codes pass", 1'b1);
+    endtask
+
+    task automatic case_single_failures();
+        for (int code = 0; code < 4; code++) begin
+            set_nominal_currents();
+            iout_na[code] = 1.30 * itest_na[code];
+            run_sequence($sformatf("code %0d under the low reference", code), 1'b0);
+
+            set_nominal_currents();
+            iout_na[code] = 1.52 * itest_na[code];
+            run_sequence($sformatf("code %0d over the high reference", code), 1'b0);
+        end
+        set_nominal_currents();
+    endtask
+
+    task automatic case_one_enable();
+        mid_period();
+        EN1 = 1'b1;
+        hold_idle("with EN1 only", SEQUENCE_CLOCKS);
+        EN1 = 1'b0;
+
+        mid_period();
+        EN2 = 1'b1;
+        hold_idle("with EN2 only", SEQUENCE_CLOCKS);
+        EN2 = 1'b0;
+    endtask
+
+    // Reset falls 3.7 us after a clock edge, and the outputs must be idle 1 ns
+    // later, long before the next edge.
+    task automatic case_reset_mid_sequence();
+        start_sequence();
+        wait_sel_hi_rises(2);
+        @(posedge CLK);
+        #3_700;
+        RST_N = 1'b0;
+        #1;
+        check_idle("1 ns after reset fell mid-sequence");
+        hold_idle("in reset with both enables high", 3);
+        mid_period();
+        RST_N = 1'b1;
+        expect_result("full sequence after reset", 1'b1);
+
+        @(posedge CLK);
+        #3_700;
+        RST_N = 1'b0;
+        #1;
+        check_idle("1 ns after reset fell with DONE");
+        mid_period();
+        RST_N = 1'b1;
+        stop_sequence();
+    endtask
+
+    // CMP settles 1 ns either side of a clock edge. At the first edge after the select
+    // changes both sides must pass. The high check samples CMP two edges after the
+    // change, so 1 ns before that edge passes and 1 ns after fails on every code.
+    task automatic case_cmp_near_edge();
+        set_nominal_currents();
+
+        answer_edge   = 1;
+        answer_offset = -1;
+        run_sequence("CMP 1 ns before the first edge", 1'b1);
+        answer_offset = 1;
+        run_sequence("CMP 1 ns after the first edge", 1'b1);
+
+        answer_edge   = 2;
+        answer_offset = -1;
+        run_sequence("CMP 1 ns before the sampling edge", 1'b1);
+        answer_offset = 1;
+        run_sequence("CMP 1 ns after the sampling edge", 1'b0);
+
+        answer_edge   = 0;
+        answer_offset = 0;
+    endtask
+
+    // EN2 rises 1 ns before, at or 1 ns after clock edge 1, with EN1 already high.
+    // CMP_EN must rise on the third edge that sees EN2 high (edge 3 or 4, either at
+    // offset 0), and the sequence must pass.
+    task automatic enable_near_edge(input int offset);
+        int start;
+        int rise_edge;
+
+        mid_period();
+        EN1 = 1'b1;
+        @(posedge CLK);
+        #1;
+        start = clock_count;
+        #(CLOCK_PERIOD - 1 + offset);
+        EN2 = 1'b1;
+        for (int clock = 0; clock < 8 && CMP_EN !== 1'b1; clock++) begin
+            @(posedge CLK);
+            #1;
+        end
+        rise_edge = clock_count - start;
+        check(offset < 0 ? rise_edge == 3 : offset > 0 ? rise_edge == 4 : (rise_edge == 3 || rise_edge == 4),
+              $sformatf("CMP_EN rises on edge %0d with EN2 at offset %0d ns", rise_edge, offset));
+        expect_result($sformatf("enable at offset %0d ns", offset), 1'b1);
+        stop_sequence();
+    endtask
+
+    task automatic case_enable_near_edge();
+        set_nominal_currents();
+        enable_near_edge(-1);
+        enable_near_edge(0);
+        enable_near_edge(1);
+    endtask
+
+    task automatic case_enable_fall();
+        set_nominal_currents();
+
+        start_sequence();
+        wait_sel_hi_rises(2);
+        mid_period();
+        EN1 = 1'b0;
+        repeat (3) @(posedge CLK);
+        #1;
+        check_idle("three clocks after EN1 fell mid-sequence");
+        hold_idle("with EN1 low", 10);
+        mid_period();
+        EN1 = 1'b1;
+        expect_result("full sequence after EN1 returned", 1'b1);
+
+        mid_period();
+        EN2 = 1'b0;
+        repeat (3) @(posedge CLK);
+        #1;
+        check_idle("three clocks after EN2 fell with DONE");
+        EN1 = 1'b0;
+    endtask
+
+    // Run
+
+    initial begin
+        RST_N = 1'b0;
+        EN1   = 1'b0;
+        EN2   = 1'b0;
+        set_nominal_currents();
+        repeat (3) @(posedge CLK);
+        mid_period();
+        RST_N = 1'b1;
+        hold_idle("after reset", 4);
+
+        case_all_pass();
+        case_single_failures();
+        case_one_enable();
+        case_reset_mid_sequence();
+        case_cmp_near_edge();
+        case_enable_near_edge();
+        case_enable_fall();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // A stalled bench ends without the failures line.
+    initial begin
+        repeat (BENCH_CLOCKS) @(posedge CLK);
+        $fatal(1, "bench stopped after %0d clocks", BENCH_CLOCKS);
+    end
+
+endmodule

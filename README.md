@@ -62,7 +62,8 @@ project's, not the specification's.
 | test-mode error, worst code (test_mode_error) | at most 5 % | 1.76 % | 2.66 % | 1.90 % | met |
 | pass bit (test_mode_pass) | at least 1 | 1 | 1 | 1 | met |
 | model against transistors (model_agreement) | at most 0.5 %, tt | | | | pending, model not built |
-| sequencer bench, reset test, flow and slack (logic_*) | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | | pending, not built |
+| sequencer testbench and reset test in Icarus, no corner (logic_bench, logic_reset) | 0 failures, 0 unknown output bits | 0, 0 | | | met |
+| sequencer flow and slack (logic_routing, logic_slack_slow, logic_slack_fast) | 0 violations, slack at least 0 | | | | pending, not built |
 | own: final Iout error after start-up (startup_final_error) | at most 4 % | 0.30 % | 1.42 % | 0.81 % | met |
 | own: bias current after start-up (startup_bias) | at most 3 % | 0.00002 % | 0.0009 % | 0.0003 % | met |
 | own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin) | at least 0 %, tt | 2.33 % | | | met |
@@ -100,8 +101,8 @@ CI by `make crossings`, and their figures are in `doc/crossings.rst`.
 `signoff` is a tool this project needs. It runs the benches at every corner and holds
 each figure to the specification, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which on this revision holds the model and the sequencer's bench and
-flow, still to be built.
+`signoff/pending`, which on this revision holds the model and the sequencer's flow, still
+to be built.
 
 On a fresh machine with the kit, ngspice, Icarus Verilog, KLayout, Magic, netgen and
 `signoff` installed, two commands do all the set-up:
@@ -139,7 +140,7 @@ made it. Its figures equal those in the table above.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ditvecmag.sp` |
 | `rtl/test_sequencer.sv` | the test sequencer, run in ngspice through d_cosim and Icarus |
-| `benches/` | ngspice decks, `measure.py` for the step benches, and `core_replica.sp`, typed out by `scripts/core_replica.py` |
+| `benches/` | ngspice decks, `measure.py` for the step benches, `core_replica.sp`, typed out by `scripts/core_replica.py`, and the sequencer's Icarus testbench and reset test under `logic/` |
 | `scripts/layout/` | the core's layout script, the picture script and the LU.b and wide-line rule script |
 | `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
