@@ -23,8 +23,9 @@ foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6
     alter i1 dc = $&c1
     alter i2 dc = $&c2
     op
-    let err = 100*abs(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
-    echo "point $amp $angle iout $&i(vmeasout) err $&err"
+    let signed = 100*(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
+    let err = abs(signed)
+    echo "point $amp $angle iout $&i(vmeasout) err $&err signed $&signed"
     if $amp < 2e-8
       if err > $e10
         set e10 = $&err

@@ -52,15 +52,16 @@ XMP3 VBCP VBCP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 XMN3 VBCP VBN VSS VSS sg13_hv_nmos w=10u l=10u
 
 * pin cascode line, one narrow thick-oxide diode below VDD
-* The pin mirror's output must sit near the diode's own level, so this line lies 0.12 V
-* below VBCP on the slow, cold corner and 0.2 V below it on the fast, hot one (W/L 20
-* against 0.33). A VBCP-driven pin cascode cost -0.7 % at 1 uA on the slow corner.
+* The pin mirror's output must sit nearer the diode's own level than the copies of M0
+* do, so this line lies 0.09 V below VBCP on the slow, cold corner and 0.13 V below it on
+* the fast, hot one (W/L 2 against 20). A VBCP-driven pin cascode cost -0.7 % at 1 uA on
+* the slow corner.
 XMP5 VBCI VBCI VDD VDD sg13_hv_pmos w=8u l=4u
 XMN5 VBCI VBN VSS VSS sg13_hv_nmos w=10u l=10u
 
 * cascode line on DC, VDD minus two PMOS diodes
-* At 1.08 V on the slow, cold corner the two diodes need more than the supply, so the sink
-* leaves saturation and VBCD rests near VSS, as wanted there.
+* At 1.08 V on the slow, cold corner the two diodes take all but a few millivolts of the
+* supply, so the sink leaves saturation and VBCD rests near VSS (64 mV), as wanted there.
 XMD1 CD CD VDD VDD sg13_lv_pmos w=1u l=10u
 XMD2 VBCD VBCD CD CD sg13_lv_pmos w=1u l=10u
 XMN4 VBCD VBN VSS VSS sg13_hv_nmos w=10u l=10u

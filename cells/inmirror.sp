@@ -13,8 +13,8 @@ XMPD IN IN VDD VDD sg13_lv_pmos w=20u l=10u ng=2
 XMPO A  IN VDD VDD sg13_lv_pmos w=20u l=10u ng=2
 
 * output cascode, gate referred to VDD
-* It holds the output's drain near the diode's level, 0.4 to 0.6 V below VDD, whatever
-* the supply. Own well on A.
+* From 30 nA to 1 uA at the three corners it holds the output's drain 0.30 to 0.44 V below VDD,
+* where the diode sits 0.16 to 0.48 V below it. Own well on A.
 XMPC R VBCI A A sg13_lv_pmos w=10u l=1u ng=1
 
 * thick-oxide return

@@ -232,3 +232,65 @@ run recorded in the README, with the extracted core.
        kept at 150u/10u (200u/10u read 16.9 us on the fast, hot corner in a single
        settling run on the schematic).
      - settling row at every corner, 13.7 us at ff, 85 C against the 15 us target
+
+Review of the port changes
+--------------------------
+
+The bias lines VBCI and VBCD, the input mirror's VBCI port, the comparator's single input
+node and the sequencer's enable synchronisers were reviewed by one fresh reader, who saw
+only the specification, the plan and a page that states these changes. The reader worked
+the cases on small schematic decks of their own with the plan's sizes (24u/3u loop
+devices) and an ideal 100 nA bias unit, so the figures in the failing-case column are
+theirs and not the project's. The last column gives the project's figures, from the
+runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - Static error at ss, -20 C, 1.08 V and 1 uA with the plan's 24u/3u loop devices:
+       -3.75 % at 0 degrees and -4.51 % at 45 degrees on the schematic, from the pin
+       copy (-0.7 %), the hv return at Q = 0.215 V (-1.1 %), MC's drain on VBCD
+       (-0.65 %), the output copy (-1.35 %) and the core's moderate inversion. The plan
+       budgets drain offsets only at ff, 85 C.
+     - blocker for the plan's sizes, serious for ours
+     - The loop devices are 45u/4.5u (W/L 10, six fingers), which keeps Q and DC higher
+       than the plan's sizes. The whole circuit with the extracted core then reads
+       -3.55 % at 1 uA and 45 degrees on ss, -20 C (error_range 3.64 % against 4 %,
+       README run). The model bench prints the slow corner's stages, and its curve
+       follows the transistors within 0.03 % of 1 uA there. The reader's fix (the pin
+       diode behind its own copy of XMPC, M0 behind a copy of the output cascode) would
+       win about 1 % at that corner and is the first step if the limit tightens. It was
+       not taken in this revision, and the architecture's 2 % budget at ss stays unmet
+       as recorded in the design notes.
+     - error_range at ss, -20 C (met, 3.64 %); crossing ss, -20 C, 1.32 V in
+       doc/crossings.rst; model bench at ss (gap 0.03 %)
+   * - P2
+     - The comments gave VBCI 0.12 V below VBCP at ss, -20 C and 0.2 V below at ff,
+       85 C. The reader found 0.095 and 0.128 V, the pin copy's drain 0.28 V against the
+       diode's 0.50 V at ss, 1 uA, and the VBCD diodes needing 1.076 V, not more than
+       1.08 V.
+     - minor
+     - Corrected in ``cells/bias.sp`` and ``cells/inmirror.sp`` from the whole circuit
+       (model bench's 45 degree run, all three corners): VBCP less VBCI is 0.092 V at
+       ss, -20 C and 0.133 V at ff, 85 C, VBCD rests at 64 mV at ss, and the pin copy's
+       drain lies 0.30 to 0.44 V below VDD where the diode lies 0.16 to 0.48 V below it.
+       The error this costs is counted in P1 and in the model's pin mirror term.
+     - model bench, Early voltages and curve at each corner
+   * - P3
+     - With the enable synchronisers, PASS and DONE outlive a falling enable by two to
+       three clocks, and an enable low pulse shorter than a clock can be missed.
+     - minor
+     - Kept, and stated in the datasheet: PASS and DONE fall within three clocks of
+       either enable falling, PASS is read only while both enables are high, and a test
+       restarts only after an enable has been low for at least two clocks. The abort
+       wins over latching PASS on the same edge, and the synchroniser flops are reset
+       asynchronously with RST_N through the reset synchroniser.
+     - logic bench cases "three clocks after EN2 fell with DONE" and "EN2 fell in the
+       last high check"; reset test with X inputs

@@ -36,12 +36,11 @@ def read_surface(runs, corner):
 
 
 def read_points(runs, corner):
-    """Transistor error in % against (amplitude, angle) from the magnitude bench."""
+    """Transistor error in % of the pin currents' magnitude, against (amplitude, angle)."""
     log = (run_folder(runs, "main", "magnitude", corner) / "run.log").read_text()
     points = {}
-    for match in re.finditer(r"^point (\S+) (\S+) iout (\S+) err (\S+)", log, re.MULTILINE):
-        amplitude, angle, iout = float(match.group(1)), int(match.group(2)), float(match.group(3))
-        points[(amplitude, angle)] = 100 * (iout / amplitude - 1)
+    for match in re.finditer(r"^point (\S+) (\S+) iout \S+ err \S+ signed (\S+)", log, re.MULTILINE):
+        points[(float(match.group(1)), int(match.group(2)))] = float(match.group(3))
     if not points:
         raise SystemExit(f"no magnitude points at {corner}")
     return points
@@ -126,14 +125,14 @@ def plot_settling(plt, runs, target):
 
 
 def mismatch_samples(runs):
-    values = run_folder(runs, "mismatch", "mismatch", TYPICAL).parents[1] / "values.csv"
     samples = []
-    with open(values) as handle:
-        for row in csv.DictReader(handle):
-            if row.get("bench") == "mismatch" and row.get("figure") == "err_pct":
-                samples.append(float(row["value"]))
+    for folder in sorted((runs / "mismatch" / "spec" / "mismatch").glob(f"{TYPICAL}_sample_*")):
+        match = re.search(r"^err_pct = (\S+)", (folder / "run.log").read_text(), re.MULTILINE)
+        if not match:
+            raise SystemExit(f"{folder} has no err_pct")
+        samples.append(float(match.group(1)))
     if len(samples) < 2:
-        raise SystemExit(f"{values} holds fewer than two mismatch samples")
+        raise SystemExit("fewer than two mismatch samples: run make plots")
     return np.array(samples)
 
 

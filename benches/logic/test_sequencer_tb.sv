@@ -372,6 +372,25 @@ module test_sequencer_tb;
         EN1 = 1'b0;
     endtask
 
+    // An enable that falls early in the last high check aborts the sequence before
+    // PASS latches, because the abort wins on the edge where both apply.
+    task automatic case_enable_fall_last_check();
+        set_nominal_currents();
+
+        start_sequence();
+        wait_sel_hi_rises(4);
+        mid_period();
+        EN2 = 1'b0;
+        for (int clock = 0; clock < 6; clock++) begin
+            @(posedge CLK);
+            #1;
+            check(PASS !== 1'b1 && DONE !== 1'b1, "PASS or DONE after EN2 fell in the last high check");
+        end
+        check_idle("after EN2 fell in the last high check");
+        EN1 = 1'b0;
+        hold_idle("with both enables low", 3);
+    endtask
+
     // Run
 
     initial begin
@@ -391,6 +410,7 @@ module test_sequencer_tb;
         case_cmp_near_edge();
         case_enable_near_edge();
         case_enable_fall();
+        case_enable_fall_last_check();
 
         $display("failures = %0d", failures);
         $finish;
