@@ -122,7 +122,7 @@ by stage at 1 uA and 45 degrees with a diagnostic deck of the whole circuit.
    cascode 40u/1u): -4.40 % at 1 uA and 30 degrees, which misses the row. At 45 degrees
    the pin mirror gave -0.67 %, the return -1.0 %, the core -1.8 % and the copies
    -0.83 %.
-2. Pin cascode on a line of its own (VBCI, 0.12 V under VBCP at ss), so the pin mirror's
+2. Pin cascode on a line of its own (VBCI, 0.09 V under VBCP at ss), so the pin mirror's
    output sits near its diode (-0.45 %); return at W/L 15 (-0.17 %); DC cascode at
    W/L 160 so that MC keeps more VSD; loop devices at W/L 10: -3.28 %. The wide pin
    cascode then sat in triode at 1.4 uA on one channel, and the headroom row read
@@ -222,3 +222,20 @@ two clocks late. In the testmode bench at the typical corner DONE now rises at 5
 rather than 485 us, well before the pass bit is read at 535 us, and the figures are
 unchanged. The logic bench raises EN2 1 ns before, at and 1 ns after a clock edge, and
 expects CMP_EN on the third edge that sees it high.
+
+Model of the copies at 1 uA
+---------------------------
+
+The model's first cut took each copy's Early voltage as ID/gds at the copy's own drain
+voltage and applied it linearly from M0's drain. At 1 uA on the typical corner MO1 sits
+at 0.24 V of VSD, close to its saturation edge, where gds is three times its value at
+M0's 0.35 V, so the copy term read -3.4 % where the transistors give -1.6 %. The model
+now takes the secant Early voltage between the two drain voltages, from two runs of the
+drawn device at the same gate. Its curve then follows the transistors within 0.05 % of
+1 uA at the typical corner and within 0.11 % at the three corners (model bench).
+
+A first fit of VT0 started from a trial device with VT0 = 0, whose diode voltage at
+0.5 nA is negative and outside the solver's bracket, and the fit returned 226 mV with
+curves 68 times off. The fit now starts from the largest simulated VSG and steps VT0 by
+the mean residual until it settles (358 mV at the typical corner, diode curve within
+0.8 % from 0.5 nA to 2 uA).
