@@ -191,7 +191,10 @@ run recorded in the README, with the extracted core.
        err_pct = 999 and pass = 0 otherwise (seen on a run cut short at 300 us while the
        bench was written).
      - testmode, function and supply_current benches; the planted fault that stalls the
-       sequencer after code 1 fails the logic_bench row
+       sequencer after code 1 fails the logic_bench row (19 failures). With the same
+       patch, the testmode bench at tt gives no value, because its measures of the fourth
+       SEL_HI rise and of DONE find nothing, so test_mode_error and test_mode_pass fail
+       (``signoff sim`` on a patched copy)
    * - R17
      - A fixed VBCP cannot both equalise the copies with M0 and keep them saturated.
      - blocker
@@ -263,14 +266,14 @@ runs named there.
      - The loop devices are 45u/4.5u (W/L 10, six fingers), which keeps Q and DC higher
        than the plan's sizes. The whole circuit with the extracted core then reads
        -3.55 % at 1 uA and 45 degrees on ss, -20 C (error_range 3.64 % against 4 %,
-       README run). The model bench prints the slow corner's stages, and its curve
-       follows the transistors within 0.03 % of 1 uA there. The reader's fix (the pin
-       diode behind its own copy of XMPC, M0 behind a copy of the output cascode) would
-       win about 1 % at that corner and is the first step if the limit tightens. It was
-       not taken in this revision, and the architecture's 2 % budget at ss stays unmet
-       as recorded in the design notes.
+       README run). The model bench prints its curve beside the transistors' there, and
+       they agree within 0.023 % of 1 uA (make surface run). The reader's fix (the pin
+       diode behind its own copy of XMPC, M0 behind a copy of the output cascode) won
+       about 1.2 % at that corner on the reader's deck and is the first step if the
+       limit tightens. It was not taken in this revision, and the architecture's 2 %
+       budget at ss stays unmet as recorded in the design notes and the pending list.
      - error_range at ss, -20 C (met, 3.64 %); crossing ss, -20 C, 1.32 V in
-       doc/crossings.rst; model bench at ss (gap 0.03 %)
+       doc/crossings.rst; model bench at ss (gap 0.023 %)
    * - P2
      - The comments gave VBCI 0.12 V below VBCP at ss, -20 C and 0.2 V below at ff,
        85 C. The reader found 0.095 and 0.128 V, the pin copy's drain 0.28 V against the

@@ -15,53 +15,41 @@ def mirror_gain(v_out, v_in, early):
     return 1.0 + (v_out - v_in) / early
 
 
-def loop_currents(i0, vsg_loop, vsg_m0, device, vsd_c, early_c):
-    """Current of MC from its loop, VSG(MB) + VSG(MA) = VSG(M0) + VSG(MC) (eq. 8.33).
+def mc_gate_voltage(vsg_mb, vsg_ma, vsg_m0):
+    """VSG of MC from its loop, VSG(MB) + VSG(MA) = VSG(M0) + VSG(MC), eq. 8.33.
 
     Each device sits in a well on its source, so the non-alternated loop holds as it is.
     """
-    return device.current(2.0 * vsg_loop - vsg_m0, vsd_c, early_c)
+    return vsg_mb + vsg_ma - vsg_m0
 
 
-def core(i1, i2, device, vdd, v_dc, early_c, mismatch=None):
+def core(i1, i2, device, vdd, v_dc, early_c):
     """I0 and VSG(M0) of the core for loop currents i1 and i2.
 
-    v_dc(i0) is the cascode's drain level DC, early_c(i) the Early voltage of MC at its own
-    current. mismatch maps MB1, MA1, MB2, MA2, M0, MC1, MC2 to a threshold shift in V.
+    I0 is the current at which MC1 and MC2 together carry exactly what M0 does
+    (I0 = IC1 + IC2, eq. 8.40). v_dc(i0) is the level of DC under its cascode, and
+    early_c(i) the Early voltage of MC at its own current.
     """
-    shift = mismatch or {}
-    loops = []
-    for k, current in ((1, i1), (2, i2)):
-        if current <= 0:
-            loops.append(None)
-            continue
-        vsg = device.diode_vsg(current)
-        loops.append((vsg + shift.get(f"MB{k}", 0.0)) + (vsg + shift.get(f"MA{k}", 0.0)))
-
-    def m0_vsg(i0):
-        return device.diode_vsg(i0) + shift.get("M0", 0.0)
+    diodes = [device.diode_vsg(current) if current > 0 else None for current in (i1, i2)]
 
     def residual(i0):
-        vsg_m0 = m0_vsg(i0)
+        vsg_m0 = device.diode_vsg(i0)
+        vsd_c = vdd - vsg_m0 - v_dc(i0)
         total = -i0
-        for k, loop in enumerate(loops, start=1):
-            if loop is None:
-                continue
-            vsg_c = loop - vsg_m0 - shift.get(f"MC{k}", 0.0)
-            vsd_c = vdd - vsg_m0 - v_dc(i0)
-            total += device.current(vsg_c, vsd_c, early_c(i0 / 2.0))
+        for current, vsg in zip((i1, i2), diodes):
+            if vsg is not None:
+                vsg_c = mc_gate_voltage(vsg, vsg, vsg_m0)
+                total += device.current(vsg_c, vsd_c, early_c(current ** 2 / i0))
         return total
 
     guess = ideal_vector_length(i1, i2)
     i0 = brentq(residual, 0.3 * guess, 3.0 * guess, xtol=guess * 1e-10)
-    return i0, m0_vsg(i0)
+    return i0, device.diode_vsg(i0)
 
 
-def output_copy(i0, vsg_m0, device, vdd, v_o1, early_o, mismatch=None):
+def output_copy(i0, vsg_m0, device, vdd, v_o1, early_o):
     """Current of MO1, a copy of M0 whose drain sits at O1, under the output cascode."""
-    shift = (mismatch or {}).get("MO1", 0.0)
-    vsd = vdd - v_o1(i0)
-    return float(device.current(vsg_m0 - shift, vsd, early_o(i0)))
+    return float(device.current(vsg_m0, vdd - v_o1(i0), early_o(i0)))
 
 
 def loop_mismatch(terms):

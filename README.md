@@ -36,21 +36,24 @@ The picture comes from `make layout-png`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/ditvecmag.toml` on this
-revision (its report is `build/signoff/ditvecmag/report.json`). Every bench simulates
-the extracted core (capacitance only, from Magic) inside the whole circuit, with the
-other blocks as schematics. The sign-off labels these rows "met on the schematic",
-because it calls a netlist extracted only when every block is. Corners: tt is tt, 27 C,
-1.2 V; ss is ss, -20 C, 1.08 V; ff is ff, 85 C, 1.32 V. Rows marked "own" are the
-project's, not the specification's.
+The datasheet, `doc/datasheet.rst`, gives every row with its figure at each corner, the
+main curves, the model's parameters, the loop devices' operating points and the Early
+voltages. The figures below come from one run of `signoff run signoff/ditvecmag.toml` on
+this revision, which ended in SIGNOFF PASS (its report is
+`build/signoff/ditvecmag/report.json`). Every analog bench simulates the extracted core
+(capacitance only, from Magic) inside the whole circuit, with the other blocks as
+schematics. The sign-off labels these rows "met on the schematic", because it calls a
+netlist extracted only when every block is. Corners: tt is tt, 27 C, 1.2 V; ss is ss,
+-20 C, 1.08 V; ff is ff, 85 C, 1.32 V. Rows marked "own" are the project's, not the
+specification's.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 1.93 % | 3.64 % | 1.98 % | met |
 | magnitude error at 30 nA (error_30n) | at most 8 % | 0.85 % | 0.15 % | 5.98 % | met |
-| magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 1.93 % | | | unmet by 0.43 %, gates nothing |
+| magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 1.93 % | | | unmet by 0.43 %, gates nothing, in pending |
 | magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 1.34 % | | | met, gates nothing |
-| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 0.89 % | | | met |
+| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 0.89 % | | | met (model: 0.83 %) |
 | settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 11.2 us | 9.5 us | 13.8 us | met |
 | overshoot after the steps (stability) | at most 10 % | 0.00001 % | 0.00001 % | 0.00002 % | met |
 | start-up after a 10 us ramp (startup; after 1 ms it is 0 us) | at most 50 us | 16.2 us | 24.3 us | 5.4 us | met |
@@ -61,9 +64,9 @@ project's, not the specification's.
 | whole circuit, turning inputs (function) | at most 4 % | 0.91 % | 1.63 % | 1.37 % | met |
 | test-mode error, worst code (test_mode_error) | at most 5 % | 1.76 % | 2.66 % | 1.90 % | met |
 | pass bit (test_mode_pass) | at least 1 | 1 | 1 | 1 | met |
-| model against transistors (model_agreement) | at most 0.5 %, tt | | | | pending, model not built |
-| sequencer testbench and reset test in Icarus, no corner (logic_bench, logic_reset) | 0 failures, 0 unknown output bits | 0, 0 | | | met |
-| sequencer flow and slack (logic_routing, logic_slack_slow, logic_slack_fast) | 0 violations, slack at least 0 | | | | pending, not built |
+| model against transistors, of 1 uA (model_agreement) | at most 0.5 %, tt | 0.048 % | | | met (model) |
+| sequencer testbench and reset test in Icarus (logic_bench, logic_reset) | 0 failures, 0 unknown output bits | 0, 0 | | | met |
+| sequencer in the stock flow (logic_routing, logic_slack_slow, logic_slack_fast) | 0 violations, slack at least 0 | 0, 0.355 ns slow, 0.118 ns fast | | | met |
 | own: final Iout error after start-up (startup_final_error) | at most 4 % | 0.30 % | 1.42 % | 0.81 % | met |
 | own: bias current after start-up (startup_bias) | at most 3 % | 0.00002 % | 0.0009 % | 0.0003 % | met |
 | own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin) | at least 0 %, tt | 2.33 % | | | met |
@@ -81,16 +84,19 @@ Three figures are close to their limits and are where a change would show first:
 error at 1 uA on the slow, cold corner (3.64 % against 4 %), the high window margin at
 the typical corner (0.03 % above zero) and the error at 30 nA on the fast, hot corner
 (5.98 % against 8 %). The architecture's own budgets, half of each limit, are not
-reached at those corners; `doc/design_notes.rst` records the attempts. Of the stretch
-rows, the 10 nA error is met at 1.34 %, and the error from 100 nA to 1 uA at the typical
-corner reads 1.93 % against 1.5 %.
+reached at those corners; `doc/design_notes.rst` records the attempts, and
+`signoff/pending` lists the two figures that stay unmet (the 1.5 % stretch row and the
+2 % budget on the slow, cold corner).
 
-At the typical corner the error stays within 2 % from 10 nA to 1 uA, as the plot below
-shows (`make plots`, from the function and magnitude benches at tt with the extracted
-core). The bump of about 1 % near 12 degrees in the turning run does not appear in the static
-points, so it comes from the moving inputs. We have not traced it further.
+The model (`model/`, numpy and scipy) computes the error curve from the translinear loop
+with the circuit's own non-idealities, each taken from block simulations at the bench's
+corner, and runs as the command bench `model`. Its curve follows the transistors within
+0.048 % of 1 uA at the typical corner (the locked row), and within 0.023 % and 0.112 % at
+ss and ff in the `make surface` runs. `make surface` also writes the model's full error
+surface over 0 to 90 degrees and 10 nA to 1.4 uA at the three corners to
+`doc/error_surface.txt`.
 
-![Iout against angle at 300 nA, and error against amplitude](doc/typical.png)
+![Error against amplitude at the three corners, transistors and model](doc/error_amplitude.png)
 
 The crossings of the specification's ranges (slow and cold at high supply, fast and hot
 at low supply, slow and hot, and the passives against the transistors) are run outside
@@ -101,26 +107,26 @@ CI by `make crossings`, and their figures are in `doc/crossings.rst`.
 `signoff` is a tool this project needs. It runs the benches at every corner and holds
 each figure to the specification, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which on this revision holds the model and the sequencer's flow, still
-to be built.
+`signoff/pending`. On this revision both configurations end in SIGNOFF PASS, and the
+pending list holds only the project's own two unmet figures named above.
 
-On a fresh machine with the kit, ngspice, Icarus Verilog, KLayout, Magic, netgen and
-`signoff` installed, two commands do all the set-up:
+On a fresh machine with the kit, ngspice, Icarus Verilog, OpenROAD with its flow
+scripts, Yosys, KLayout, Magic, netgen and `signoff` installed, two commands do all the
+set-up:
 
 | command | what it does |
 |---|---|
 | `make demo` | builds the sequencer and the core's layout, runs the whole circuit at the typical corner with the inputs turning from 0 to 90 degrees at 300 nA, and prints Iout against angle |
-| `make test` | runs the project's own tests (the step measurement, the rule script and the core replica) |
+| `make test` | runs the project's own tests (the model's relations, the step measurement, the rule script and the core replica) |
 
 `make signoff` runs the whole sign-off, `make layout` draws the core into
 `build/layout/tlcore.gds`, `make rules` measures LU.b and the wide-line spacing on it,
-`make early` prints the Early voltages of `doc/early_voltages.rst`, `make crossings` runs
-the crossings of `doc/crossings.rst`, and `make lock` copies the locked limits. CI
+`make early` prints the Early voltages of `doc/early_voltages.rst`, `make surface` writes
+the model's error surface, `make plots` draws the datasheet's plots, `make crossings`
+runs the crossings of `doc/crossings.rst`, and `make lock` copies the locked limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. On this revision one run on a clean clone with an empty HOME took 4 min 2 s in all,
-232 s of it up to the end of the sign-off, on the 8-core machine of the session that
-made it. Its figures equal those in the table above.
+and runs `make test`. CI_WALL_TIME
 
 ## Pins
 
@@ -140,9 +146,12 @@ made it. Its figures equal those in the table above.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ditvecmag.sp` |
 | `rtl/test_sequencer.sv` | the test sequencer, run in ngspice through d_cosim and Icarus |
-| `benches/` | ngspice decks, `measure.py` for the step benches, `core_replica.sp`, typed out by `scripts/core_replica.py`, and the sequencer's Icarus testbench and reset test under `logic/` |
+| `benches/` | ngspice decks, `measure.py` for the step benches, `core_replica.sp`, typed out by `scripts/core_replica.py`, and under `logic/` the sequencer's Icarus testbench, reset test and flow script |
+| `model/` | the Python model of the error curve and its block-simulation decks, run as the command bench `model` |
+| `flow/test_sequencer/` | the sequencer's design files for the kit's stock OpenROAD flow |
 | `scripts/layout/` | the core's layout script, the picture script and the LU.b and wide-line rule script |
+| `scripts/plot_datasheet.py` | the datasheet's plots and the error surface file, from the runs of `make plots` and `make surface` |
 | `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `tests/` | tests of the scripts, their layout cases under `tests/cases/`, and the planted faults under `tests/faults/` |
-| `doc/` | design review findings, design notes, the Early-voltage table, the crossings and the pictures |
+| `tests/` | tests of the model and the scripts, their layout cases under `tests/cases/`, and the planted faults under `tests/faults/` (a loop wiring slip, the pin copy at a quarter of its length, and a sequencer that stalls after code 1) |
+| `doc/` | the datasheet, design review findings, design notes, the Early-voltage table, the model's error surface, the crossings and the plots |
