@@ -97,8 +97,8 @@ Performance
 -----------
 
 Every figure below comes from one run of ``signoff run signoff/ditvecmag.toml`` on this
-revision, which ended in SIGNOFF PASS (3 min 51 s on an 8-core machine, the same figures
-as the CI run in the README). Analog figures come from the whole circuit in ngspice with
+revision, which ended in SIGNOFF PASS (3 min 51 s on an 8-core machine). The CI run on a
+clean clone, recorded in the README, gave the same figures to the digits shown. Analog figures come from the whole circuit in ngspice with
 the drawn core extracted (capacitance only, from Magic) and the other blocks as
 schematics with estimated wire loads; the table marks them "extracted core". Model
 figures come from the Python model, and logic figures from Icarus and the kit's stock
