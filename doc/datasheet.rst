@@ -22,8 +22,9 @@ the whole path at four codes without an analog tester.
 Each channel is copied at its pin by a long-channel PMOS mirror with a cascoded output
 and returned into Qi by a thick-oxide NMOS mirror. Iout comes from three PMOS copies of
 M0, each behind a PMOS cascode. The bias is a weak-inversion beta multiplier with a kit
-rppd resistor, and every line that reaches a pin or the core's signal is built on
-thick-oxide NMOS, so nothing leaks into the inputs on the fast, hot corner.
+rppd resistor. Every NMOS that carries signal or test current, or must stay off in normal
+mode, is a thick-oxide sg13_hv_nmos, so nothing leaks into the inputs on the fast, hot
+corner.
 
 Pins
 ----
@@ -413,7 +414,10 @@ half of it.
 
 The diodes at 30 nA on the fast, hot corner sit at 3.3 UT, where exp(-VSD/UT) is 3.8 %,
 so their reverse current raises the output there. At 1.4 uA on the slow, cold corner the loop
-reaches IC 0.6 to 0.9, the edge of moderate inversion.
+reaches IC 0.6 to 0.9, in moderate inversion. The specification asks for weak inversion
+up to 1.4 uA, which would need a W/L that leaves the diodes near 1.5 UT at 21 nA on the
+fast, hot corner. W/L = 10 trades the two ends so that every error row is met, and the
+unmet weak-inversion statement stands in ``signoff/pending``.
 
 Early voltages
 ^^^^^^^^^^^^^^

@@ -108,7 +108,9 @@ CI by `make crossings`, and their figures are in `doc/crossings.rst`.
 each figure to the specification, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. On this revision both configurations end in SIGNOFF PASS, and the
-pending list holds only the project's own two unmet figures named above.
+pending list holds the project's own unmet items: the 1.5 % stretch row, the 2 % budget
+on the slow, cold corner, and the specification's statement that the loop devices stay
+in weak inversion up to 1.4 uA (they reach IC 0.4 to 0.9 there, see the datasheet).
 
 On a fresh machine with the kit, ngspice, Icarus Verilog, OpenROAD with its flow
 scripts, Yosys, KLayout, Magic, netgen and `signoff` installed, two commands do all the
