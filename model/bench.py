@@ -129,17 +129,16 @@ def simulate_leakage(corner, pin_level):
 def simulate_drains(corner, pairs):
     """Pass 3: each device at its own drain and at its diode's drain, same gate."""
     steps = []
-    names = {"loop": ("vgl", "vdl", "vdl"), "pin": ("vgp", "vdp", "vdp"), "return": ("vgr", "vdr", "vdr")}
+    sources = {"loop": ("vgl", "vdl"), "pin": ("vgp", "vdp"), "return": ("vgr", "vdr")}
     for tag, points in pairs.items():
         kind = tag.split("_")[0]
-        gate, drain, source = names[kind]
+        gate, drain = sources[kind]
         for current, vg, vd in points:
-            if kind == "return":
-                gate_level, drain_level = vg, vd
-            else:
-                gate_level, drain_level = corner.vdd - vg, corner.vdd - vd
-            steps += [f"alter {gate} dc = {gate_level:.6f}", f"alter {drain} dc = {drain_level:.6f}", "op",
-                      f'echo "{tag} {current:.6e} $&i({source})"']
+            # the PMOS are source referred to VDD, the return NMOS to ground
+            if kind != "return":
+                vg, vd = corner.vdd - vg, corner.vdd - vd
+            steps += [f"alter {gate} dc = {vg:.6f}", f"alter {drain} dc = {vd:.6f}", "op",
+                      f'echo "{tag} {current:.6e} $&i({drain})"']
     return spice.run("drain", "drain", fill(corner, {"steps": "\n".join(steps)}), corner.workdir)
 
 
@@ -310,10 +309,11 @@ def sigma_pct(p, amplitude, angle_deg=45.0):
     for current in (i1, i2):
         loops.append([term(loop_gm_id(current), "loop"), term(loop_gm_id(current), "loop"),
                       term(loop_gm_id(current ** 2 / i0), "loop")])
-    m0 = term(loop_gm_id(i0), "loop")
+    # MO1 is M0's size at M0's current, so both carry the same term
+    m0 = copy = term(loop_gm_id(i0), "loop")
     channels = [np.sqrt(2) * np.hypot(term(p.pin_gm_id(c), "pin"), term(p.return_gm_id(c), "return"))
                 for c in (i1, i2)]
-    return 100.0 * translinear.vector_length_sigma(angle, loops[0], loops[1], m0, m0, *channels)
+    return 100.0 * translinear.vector_length_sigma(angle, loops[0], loops[1], m0, copy, *channels)
 
 
 # the transistors
@@ -343,9 +343,9 @@ def bench():
               f"return {p.early_return(current / np.sqrt(2)):.1f} mc {p.early_mc(current / 2):.1f} "
               f"mo {p.early_mo(current):.1f}")
     for amplitude in (3e-8, 1.4e-6):
-        points = loop_operating_points(p, amplitude)
+        operating = loop_operating_points(p, amplitude)
         print(f"operating {amplitude:.1e} " + " ".join(
-            f"{name} ic {ic:.4f} vsd_ut {vsd_ut:.2f}" for name, (ic, vsd_ut) in points.items()))
+            f"{name} ic {ic:.4f} vsd_ut {vsd_ut:.2f}" for name, (ic, vsd_ut) in operating.items()))
     print(f"n = {p.loop.n:.4f}")
     print(f"ispec_na = {p.loop.ispec * 1e9:.2f}")
     print(f"vt0_mv = {p.loop.vt0 * 1e3:.2f}")

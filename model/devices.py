@@ -71,8 +71,8 @@ def fit_slope_and_specific_current(current, gm, ut):
         n, log_ispec = p
         return gm_over_id(current / np.exp(log_ispec), n, ut) / measured - 1.0
 
-    start = [1.0 / (ut * measured.max()), np.log(current[np.argmin(np.abs(measured * ut - 0.5 / 1.3))])]
-    fit = least_squares(residual, start)
+    # weak-inversion plateau for n, and Ispec near the top of the sweep
+    fit = least_squares(residual, [1.0 / (ut * measured.max()), np.log(current.max())])
     if not fit.success:
         raise ValueError("gm/ID fit did not converge")
     n, log_ispec = fit.x

@@ -64,11 +64,11 @@ def vector_length_sigma(angle, loop1, loop2, m0, copy, channel1, channel2):
     loop1 and loop2 hold the terms of MBk, MAk and MCk, m0 and copy those of M0 and MO1, and
     channelk that of the pin mirror and return of channel k. With lambda from eq. 8.36,
     I0^2 = I1^2 / lambda1 + I2^2 / lambda2, so ln I0 moves by -c^2/2 d(ln lambda1) -
-    s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1.
+    s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1. M0 enters both
+    loops against the copy, so its weight is 1 - (c^2 + s^2)/2 = 1/2 at every angle.
     """
     c2, s2 = np.cos(angle) ** 2, np.sin(angle) ** 2
     own = (c2 / 2) ** 2 * loop_mismatch(loop1) ** 2 + (s2 / 2) ** 2 * loop_mismatch(loop2) ** 2
-    m0_weight = 1.0 - (c2 + s2) / 2
-    variance = own + (m0_weight * m0) ** 2 + copy ** 2
+    variance = own + (m0 / 2) ** 2 + copy ** 2
     variance += (c2 * channel1) ** 2 + (s2 * channel2) ** 2
     return float(np.sqrt(variance))

@@ -99,22 +99,21 @@ module test_sequencer_reset_tb;
 
     // Cases
 
+    task automatic reset_still(input string when);
+        #100;
+        still_rst_n = 1'b0;
+        #1;
+        count_unknown(when, {still_d, still_sel_hi, still_cmp_en, still_pass, still_done});
+    endtask
+
     task automatic case_no_clock();
         still_clk   = 1'bx;
         still_rst_n = 1'bx;
-        #100;
-        still_rst_n = 1'b0;
-        #1;
-        count_unknown("in reset with the clock at X",
-                      {still_d, still_sel_hi, still_cmp_en, still_pass, still_done});
+        reset_still("in reset with the clock at X");
         #100;
         still_clk   = 1'b0;
         still_rst_n = 1'b1;
-        #100;
-        still_rst_n = 1'b0;
-        #1;
-        count_unknown("in reset again with the clock held low",
-                      {still_d, still_sel_hi, still_cmp_en, still_pass, still_done});
+        reset_still("in reset again with the clock held low");
     endtask
 
     task automatic case_running_clock_from_power_up();

@@ -184,13 +184,20 @@ module test_sequencer_tb;
         EN2 = 1'b1;
     endtask
 
-    task automatic stop_sequence();
+    // Every output must be idle three clocks after an enable falls.
+    task automatic drop_enables(input bit drop_en1, input bit drop_en2, input string when);
         mid_period();
-        EN1 = 1'b0;
-        EN2 = 1'b0;
+        if (drop_en1)
+            EN1 = 1'b0;
+        if (drop_en2)
+            EN2 = 1'b0;
         repeat (3) @(posedge CLK);
         #1;
-        check_idle("three clocks after the enables fell");
+        check_idle(when);
+    endtask
+
+    task automatic stop_sequence();
+        drop_enables(1'b1, 1'b1, "three clocks after the enables fell");
     endtask
 
     task automatic wait_done(output bit finished);
@@ -354,21 +361,13 @@ module test_sequencer_tb;
 
         start_sequence();
         wait_sel_hi_rises(2);
-        mid_period();
-        EN1 = 1'b0;
-        repeat (3) @(posedge CLK);
-        #1;
-        check_idle("three clocks after EN1 fell mid-sequence");
+        drop_enables(1'b1, 1'b0, "three clocks after EN1 fell mid-sequence");
         hold_idle("with EN1 low", 10);
         mid_period();
         EN1 = 1'b1;
         expect_result("full sequence after EN1 returned", 1'b1);
 
-        mid_period();
-        EN2 = 1'b0;
-        repeat (3) @(posedge CLK);
-        #1;
-        check_idle("three clocks after EN2 fell with DONE");
+        drop_enables(1'b0, 1'b1, "three clocks after EN2 fell with DONE");
         EN1 = 1'b0;
     endtask
 
