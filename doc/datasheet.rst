@@ -423,7 +423,9 @@ Early voltages
 ^^^^^^^^^^^^^^
 
 VA = ID/gds of every loop and mirror device at its own bias, 300 nA at 45 degrees, from
-the early bench (``make early``, extracted core read through its replicas). The full
+the early bench (``make early``, extracted core read through its replicas). That run was
+made on the revision before this one, and the circuit has changed since only in its
+comments. The full
 table with each device's VDS is in ``early_voltages.rst``.
 
 .. list-table::

@@ -239,3 +239,17 @@ A first fit of VT0 started from a trial device with VT0 = 0, whose diode voltage
 curves 68 times off. The fit now starts from the largest simulated VSG and steps VT0 by
 the mean residual until it settles (358 mV at the typical corner, diode curve within
 0.8 % from 0.5 nA to 2 uA).
+
+The secant Early voltage has a pole where a copy's drain sits at its diode's level, as
+MO1 does near 30 nA on the fast, hot corner. Read between tabulated points it gave
+values of either sign and any size. The model now tabulates 1/VA, which passes smoothly
+through zero, and leaves out the points where the two drains lie within 2 mV.
+
+Signed error in the plots
+-------------------------
+
+The first error-against-amplitude plot took the transistors' error against the nominal
+amplitude and showed +4 % at 30 nA on the typical corner, where the sign-off reads
+0.85 %. The 1 GOhm source networks draw about 0.9 nA from each pin, so the pins carry
+more than the nominal current. The magnitude bench now prints the signed error against
+the measured pin currents beside its absolute value, and the plot uses that.
