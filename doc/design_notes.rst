@@ -253,3 +253,30 @@ amplitude and showed +4 % at 30 nA on the typical corner, where the sign-off rea
 0.85 %. The 1 GOhm source networks draw about 0.9 nA from each pin, so the pins carry
 more than the nominal current. The magnitude bench now prints the signed error against
 the measured pin currents beside its absolute value, and the plot uses that.
+
+Stretch row and weak inversion at 1.4 uA
+----------------------------------------
+
+The stretch row asks for 1.5 % from 100 nA to 1 uA at the typical corner, where we read
+1.93 %, and the specification wants the loop in weak inversion up to 1.4 uA, where it
+reaches IC 0.36 to 0.86. Both call for a larger loop W/L or more drain voltage on the
+copies. We made four attempts on copies of the design, each run with the magnitude bench
+at the three corners and the headroom bench at ss, with the core as a schematic
+(``signoff sim ... --schematic``, where the present design reads 1.93 %, 3.64 % and
+5.95 % at 30 nA on ff).
+
+1. Loop devices at W/L 12 (54u/4.5u, six fingers): 1.73 % at tt, 3.39 % at ss, 7.15 %
+   at 30 nA on ff.
+2. Loop devices at W/L 15 (60u/4u): 1.51 % at tt and 3.15 % at ss, but 8.98 % at 30 nA on
+   ff, which fails error_30n (8 %). The diodes' reverse current at 21 nA sets that end.
+3. VBCP from a 20u/2u diode instead of 40u/2u, so the copies of M0 get more VSD: 1.77 %
+   at tt, 3.50 % at ss, 6.01 % on ff. The window's high margin at code 0 falls from
+   1.58 % to 1.52 % on the schematic (20 samples), and the extracted figure has only
+   0.03 % to give.
+4. Attempts 1 and 3 together: 1.58 % at tt, 3.25 % at ss, 7.21 % on ff.
+
+The headroom margin stayed at 37.6 mV in every attempt, because another device sets it.
+The stretch row needs W/L 15 or more, which breaks the binding 30 nA row on the fast,
+hot corner, and W/L 15 lowers IC at 1.4 uA by only a third, far from the IC below 0.1 of
+weak inversion, which would need a W/L near 60 (first review, R1). None of the attempts
+was taken. Attempt 3 is the first step if the window margin is ever widened.
