@@ -1,14 +1,16 @@
-* ditvecmag test window at code 0, held static in test mode
+* ditvecmag test window at one code, held static in test mode
 
 .include fixture.sp
+
+.param code=0
 
 vdd vdd 0 {vdd}
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
 ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
-vd0 d0 0 0
-vd1 d1 0 0
+vd0 d0 0 {vdd*(code - 2*floor(code/2))}
+vd1 d1 0 {vdd*floor(code/2)}
 vsel sel_hi 0 0
 vcmpen cmp_en 0 {vdd}
 
