@@ -4,6 +4,7 @@
 * renumbered devices of the extracted core cannot.
 
 vr_dc r_dc 0 0
+vr_dm0 r_dm0 0 0
 vr_n0 r_n0 0 0
 vr_o1 r_o1 0 0
 vr_o2 r_o2 0 0
@@ -16,7 +17,7 @@ vr_vdd r_vdd 0 0
 
 xrmb1 r_p1 r_p1 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
 xrmb2 r_p2 r_p2 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
-xrm0 r_n0 r_n0 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
+xrm0 r_dm0 r_n0 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
 xrmo1 r_o1 r_n0 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
 xrmo2 r_o2 r_n0 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6
 xrmo3 r_o3 r_n0 r_vdd r_vdd sg13_lv_pmos w=45u l=4.5u ng=6

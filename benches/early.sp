@@ -17,17 +17,17 @@ op
 * core replicas at the core's own net voltages, then the same point again
 let at = v(vdd)
 alter vr_vdd dc = $&at
-foreach net p1 p2 n0
+foreach net p1 p2
   let at = v(xdut.xcore.$net)
   alter vr_$net dc = $&at
 end
-foreach net q1 q2 dc o1 o2 o3
+foreach net q1 q2 dc o1 o2 o3 n0 dm0
   let at = v(xdut.$net)
   alter vr_$net dc = $&at
 end
 op
 
-foreach device xrmb1 xrma1 xrm0 xrmc1 xrmo1 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xout.xmcd xdut.xout.xmca
+foreach device xrmb1 xrma1 xrm0 xrmc1 xrmo1 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xout.xmcd xdut.xout.xmc0 xdut.xout.xmca
   set full = "n.$device"
   let id = abs(@{$full}.nsg13_lv_pmos[ids])
   let va = id/@{$full}.nsg13_lv_pmos[gds]

@@ -27,7 +27,8 @@ while angle <= 90
   let error_angle = 999
   meas tran iout_angle find iout at=$&at
   meas tran error_angle find error at=$&at
-  echo "angle $&angle iout_na $&iout_angle error_pct $&error_angle"
+  let iout_angle_na = 1e9*iout_angle
+  echo "angle $&angle iout_na $&iout_angle_na error_pct $&error_angle"
   let angle = angle + 10
 end
 * a measure that did not run leaves this failing value

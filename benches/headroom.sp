@@ -33,17 +33,17 @@ foreach angle 0 45 90
 * core replicas at the core's own net voltages, then the same point again
   let at = v(vdd)
   alter vr_vdd dc = $&at
-  foreach net p1 p2 n0
+  foreach net p1 p2
     let at = v(xdut.xcore.$net)
     alter vr_$net dc = $&at
   end
-  foreach net q1 q2 dc o1 o2 o3
+  foreach net q1 q2 dc o1 o2 o3 n0 dm0
     let at = v(xdut.$net)
     alter vr_$net dc = $&at
   end
   op
 
-  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc
+  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmc0 xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc
     set full = "n.$device"
     let id = abs(@{$full}.nsg13_lv_pmos[ids])
     let vsat = @{$full}.nsg13_lv_pmos[vsat]

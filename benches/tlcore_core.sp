@@ -3,7 +3,7 @@
 .include ../cells/tlcore.sp
 
 vdd vdd 0 {vdd}
-xcore vdd q1 q2 dc o1 o2 o3 tlcore
+xcore vdd q1 q2 dc o1 o2 o3 n0 n0 tlcore
 
 * test currents sunk at Q1 and Q2 through 1 GOhm and 0.5 pF, measured at the ports
 vmeas1 q1 ch1 0
@@ -15,7 +15,7 @@ rch2 ch2 0 1g
 cch1 ch1 0 0.5p
 cch2 ch2 0 0.5p
 
-* DC held low, the copies' drains 0.3 V below VDD
+* DC held low, the copies' drains 0.3 V below VDD, M0 a plain diode
 vdc dc 0 0.2
 vmeasout o1 ocopy 0
 vcopy ocopy 0 {vdd - 0.3}

@@ -5,8 +5,8 @@
 Xbias VDD VSS VBN VBP VBCP VBCD VBCI bias
 Xin1 VDD VSS VBCI IN1 Q1 inmirror
 Xin2 VDD VSS VBCI IN2 Q2 inmirror
-Xcore VDD Q1 Q2 DC O1 O2 O3 tlcore
-Xout VDD VSS VBCP VBCD DC O1 O2 O3 IOUT IOUT_PAD ICMP outmirror
+Xcore VDD Q1 Q2 DC O1 O2 O3 N0 DM0 tlcore
+Xout VDD VSS VBCP VBCD DC O1 O2 O3 IOUT IOUT_PAD ICMP N0 DM0 outmirror
 Xdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 ICMP testdac
 Xcmp VDD VSS VBP ICMP CMP_EN CMP comparator
 

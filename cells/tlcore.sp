@@ -4,7 +4,7 @@
 * Junction areas come from the kit's sg13_lv subcircuit. The drawn core's extracted
 * capacitance replaces wire loads here.
 
-.subckt tlcore VDD Q1 Q2 DC O1 O2 O3
+.subckt tlcore VDD Q1 Q2 DC O1 O2 O3 N0 DM0
 
 * VDD well: MB1, MB2, M0 and its copies
 * 202 um2 a device holds the core's sigma near 0.4 % at 45 degrees. W/L = 10 trades
@@ -13,7 +13,9 @@
 * 1 uA). Fingers stay under 10 um for the kit's model.
 XMB1 P1 P1 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
 XMB2 P2 P2 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
-XM0  N0 N0 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
+* M0's drain DM0 leaves the core for a cascode equal to the copies' own, so M0 and its
+* copies see the same VSD.
+XM0  DM0 N0 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
 XMO1 O1 N0 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
 XMO2 O2 N0 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6
 XMO3 O3 N0 VDD VDD sg13_lv_pmos w=45u l=4.5u ng=6

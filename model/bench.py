@@ -79,7 +79,7 @@ def rows(result, tag, width):
 # block simulations
 
 def device_lines(netlist):
-    loop = spice.diode_fingers(netlist, "tlcore", "n0", "vdd")
+    loop = spice.diode_fingers(netlist, "tlcore", "p1", "vdd")
     pin = spice.device_by_name(netlist, "inmirror", "XMPO")
     ret = spice.device_by_name(netlist, "inmirror", "XMNO")
     return {"loopdev": loop, "pindev": pin, "returndev": ret}
@@ -110,9 +110,10 @@ def simulate_blocks(corner, loop):
     loop puts it, and the output's leakage at zero input."""
     steps = []
     for current in CURRENTS:
-        steps += [f"alter {source} dc = {current:.6e}" for source in ("idc", "io1", "io2", "io3")]
-        steps += ["op", f'echo "output {current:.6e} $&v(dc) $&v(o1) $&i(vmeasout)"']
-    steps += [f"alter {source} dc = 0" for source in ("idc", "io1", "io2", "io3")]
+        steps += [f"alter {source} dc = {current:.6e}" for source in ("idc", "io1", "io2", "io3", "idm0")]
+        steps += [f"alter vn0 dc = {corner.vdd - loop.diode_vsg(current):.6f}", "op",
+                  f'echo "output {current:.6e} $&v(dc) $&v(o1) $&i(vmeasout) $&v(dm0)"']
+    steps += [f"alter {source} dc = 0" for source in ("idc", "io1", "io2", "io3", "idm0")]
     steps += ["op", 'echo "output_zero $&i(vmeasout)"']
     for current in CURRENTS:
         v_q = corner.vdd - 2.0 * loop.diode_vsg(current)
@@ -156,9 +157,11 @@ class Parameters:
     v_q: Curve         # loop node Q
     v_dc: Curve
     v_o1: Curve
+    v_dm0: Curve       # M0's drain under its cascode
     early_pin: Curve
     early_return: Curve
     early_mc: Curve
+    early_m0: Curve
     early_mo: Curve
     leak_pin: float
     leak_out: float
@@ -211,8 +214,8 @@ def extract(corner):
 
     # blocks
     result = simulate_blocks(corner, loop)
-    output = rows(result, "output", 4)
-    v_dc, v_o1 = Curve(CURRENTS, output[:, 1]), Curve(CURRENTS, output[:, 2])
+    output = rows(result, "output", 5)
+    v_dc, v_o1, v_dm0 = (Curve(CURRENTS, output[:, k]) for k in (1, 2, 4))
     leak_out = rows(result, "output_zero", 1)[0, 0]
     inputs = rows(result, "input", 5)
     v_in, v_a, v_r, v_q = (Curve(CURRENTS, inputs[:, k]) for k in (1, 2, 3, 4))
@@ -220,12 +223,15 @@ def extract(corner):
     leak_pin = float(np.max(np.abs(leak)))
 
     # Early voltages at the real bias
-    pairs = {"loop_mo": [], "loop_mo_diode": [], "loop_mc": [], "loop_mc_diode": [],
+    pairs = {"loop_mo": [], "loop_mo_diode": [], "loop_m0": [], "loop_m0_diode": [],
+             "loop_mc": [], "loop_mc_diode": [],
              "pin": [], "pin_diode": [], "return": [], "return_diode": []}
     for current, vsg_loop in zip(CURRENTS, fitted):
         vsd_mo = corner.vdd - v_o1(current)
         pairs["loop_mo"].append((current, vsg_loop, vsd_mo))
         pairs["loop_mo_diode"].append((current, vsg_loop, vsg_loop))
+        pairs["loop_m0"].append((current, vsg_loop, corner.vdd - v_dm0(current)))
+        pairs["loop_m0_diode"].append((current, vsg_loop, vsg_loop))
         # MC at the 45 degree point, where it carries half of I0
         vsd_mc = corner.vdd - loop.diode_vsg(2 * current) - v_dc(2 * current)
         pairs["loop_mc"].append((current, vsg_loop, vsd_mc))
@@ -257,7 +263,8 @@ def extract(corner):
                   "return": constants["hv_nmos_factuo"] / np.sqrt(areas["returndev"])}
 
     return Parameters(corner.vdd, loop, pin_gm_id, return_gm_id, v_in, v_a, v_r, v_q, v_dc, v_o1,
-                      early("pin"), early("return"), early("loop_mc"), early("loop_mo"),
+                      v_dm0, early("pin"), early("return"), early("loop_mc"), early("loop_m0"),
+                      early("loop_mo"),
                       leak_pin, float(leak_out), sigma_vt, sigma_beta, float(fit_error))
 
 
@@ -271,16 +278,22 @@ def output_current(p, i1, i2):
         current *= translinear.mirror_gain(p.vdd - p.v_a(current), p.vdd - p.v_in(current), p.early_pin(current))
         current *= translinear.mirror_gain(p.v_q(current), p.v_r(current), p.early_return(current))
         loop_currents.append(current)
-    i0, vsg_m0 = translinear.core(*loop_currents, p.loop, p.vdd, p.v_dc, p.early_mc)
+    i0, vsg_m0 = translinear.core(*loop_currents, p.loop, p.vdd, p.v_dc, p.early_mc, m0_vsg(p))
     return translinear.output_copy(i0, vsg_m0, p.loop, p.vdd, p.v_o1, p.early_mo) + p.leak_out
+
+
+def m0_vsg(p):
+    """M0's VSG at the drain voltage that its cascode gives it."""
+    return lambda current: translinear.cascoded_vsg(p.loop, current, p.vdd - p.v_dm0(current),
+                                                    p.early_m0(current))
 
 
 def loop_operating_points(p, amplitude):
     """Inversion coefficient and VSD/UT of the loop devices at 45 degrees."""
     i1 = amplitude / np.sqrt(2)
-    i0, vsg_m0 = translinear.core(i1, i1, p.loop, p.vdd, p.v_dc, p.early_mc)
+    i0, vsg_m0 = translinear.core(i1, i1, p.loop, p.vdd, p.v_dc, p.early_mc, m0_vsg(p))
     vsg_b = p.loop.diode_vsg(i1)
-    vsd = {"MB": vsg_b, "MA": vsg_b, "M0": vsg_m0, "MC": p.vdd - vsg_m0 - p.v_dc(i0),
+    vsd = {"MB": vsg_b, "MA": vsg_b, "M0": p.vdd - p.v_dm0(i0), "MC": p.vdd - vsg_m0 - p.v_dc(i0),
            "MO": p.vdd - p.v_o1(i0)}
     current = {"MB": i1, "MA": i1, "M0": i0, "MC": i0 / 2, "MO": i0}
     return {name: (current[name] / p.loop.ispec, vsd[name] / p.loop.ut) for name in vsd}

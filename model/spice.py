@@ -131,7 +131,7 @@ def parse(log):
     rows = {}
     for line in log.splitlines():
         words = line.split()
-        if not words or not re.fullmatch(r"[a-z_]+", words[0]):
+        if not words or not re.fullmatch(r"[a-z][a-z0-9_]*", words[0]):
             continue
         numbers = []
         for word in words[1:]:

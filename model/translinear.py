@@ -23,17 +23,19 @@ def mc_gate_voltage(vsg_mb, vsg_ma, vsg_m0):
     return vsg_mb + vsg_ma - vsg_m0
 
 
-def core(i1, i2, device, vdd, v_dc, early_c):
+def core(i1, i2, device, vdd, v_dc, early_c, m0_vsg=None):
     """I0 and VSG(M0) of the core for loop currents i1 and i2.
 
     I0 is the current at which MC1 and MC2 together carry exactly what M0 does
     (I0 = IC1 + IC2, eq. 8.40). v_dc(i0) is the level of DC under its cascode, and
-    early_c(i) the Early voltage of MC at its own current.
+    early_c(i) the Early voltage of MC at its own current. m0_vsg(i0) is M0's VSG at
+    its own drain voltage, a plain diode's unless given.
     """
+    m0_vsg = m0_vsg or device.diode_vsg
     diodes = [device.diode_vsg(current) if current > 0 else None for current in (i1, i2)]
 
     def residual(i0):
-        vsg_m0 = device.diode_vsg(i0)
+        vsg_m0 = m0_vsg(i0)
         vsd_c = vdd - vsg_m0 - v_dc(i0)
         total = -i0
         for current, vsg in zip((i1, i2), diodes):
@@ -44,7 +46,13 @@ def core(i1, i2, device, vdd, v_dc, early_c):
 
     guess = ideal_vector_length(i1, i2)
     i0 = brentq(residual, 0.3 * guess, 3.0 * guess, xtol=guess * 1e-10)
-    return i0, device.diode_vsg(i0)
+    return i0, m0_vsg(i0)
+
+
+def cascoded_vsg(device, current, vsd, early):
+    """VSG at which a device whose drain sits at vsd (M0 under its cascode) carries current."""
+    return brentq(lambda v: device.current(v, vsd, early) - current, 1e-6,
+                  max(device.vt0, 0.0) + 2.0, xtol=1e-12)
 
 
 def output_copy(i0, vsg_m0, device, vdd, v_o1, early_o):

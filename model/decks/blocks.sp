@@ -7,8 +7,11 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 xbias vdd vss vbn vbp vbcp vbcd vbci bias
 
-* output mirror, each copy fed from a source, IOUT into the next stage
-xout vdd vss vbcp vbcd dc o1 o2 o3 iout iout_pad icmp outmirror
+* output mirror, each copy fed from a source, IOUT into the next stage, M0's cascode
+* into N0 held where M0's diode puts it
+xout vdd vss vbcp vbcd dc o1 o2 o3 iout iout_pad icmp n0 dm0 outmirror
+idm0 vdd dm0 dc 0
+vn0 n0 0 dc 0.6
 idc vdd dc dc 0
 io1 vdd o1 dc 0
 io2 vdd o2 dc 0

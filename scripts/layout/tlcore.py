@@ -272,7 +272,7 @@ BUS = ["Q1", "P1", "N0", "P2", "Q2"]
 bus_bottom = max(n0_block.top, p1_block.top) + 1.5
 vdd_block = Block("VDD", vdd_rows, grid(centre - width(vdd_rows) / 2), bus_bottom + len(BUS) * 0.6 + 2.0,
                   middle(vdd_rows, {"N0": [0], "P1": [-1], "P2": [1], "O1": [-2], "O3": [2],
-                                    "VDD": [-3, 3], "O2": [-4, 4]}),
+                                    "VDD": [-3, 3], "O2": [-4, 4], "DM0": [5]}),
                   ["P1", "P2", "N0"])
 blocks = [n0_block, vdd_block, p1_block, p2_block]
 
@@ -325,7 +325,7 @@ if worst > 0.001:
     fail(f"centroids differ by up to {worst:.3f} um")
 
 # ports on Metal3
-for net in ["VDD", "Q1", "Q2", "DC", "O1", "O2", "O3"]:
+for net in ["VDD", "Q1", "Q2", "DC", "O1", "O2", "O3", "N0", "DM0"]:
     _, x, low, high = next(spine for spine in spines if spine[0] == net)
     box(M3_PIN, x - WIRE / 2, low - 0.25, x + WIRE / 2, high + 0.25)
     top.shapes(M3_TEXT).insert(pya.DText(net, x, (low + high) / 2))
