@@ -14,9 +14,12 @@ optran 1 1 1 0 10u 0
 set emax = 0
 set e30 = 0
 set e10 = 0
+set e14 = 0
 let deg = pi/180
 
-foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6
+* 1.2 and 1.4 uA lie inside the input range but outside the specified one, so they count
+* only towards err_1u4_pct, which has no row
+foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6 1.2e-6 1.4e-6
   foreach angle 0 15 30 45 60 75 90
     let c1 = $amp*cos($angle*deg)
     let c2 = $amp*sin($angle*deg)
@@ -26,18 +29,25 @@ foreach amp 1e-8 3e-8 1e-7 2e-7 5e-7 1e-6
     let signed = 100*(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
     let err = abs(signed)
     echo "point $amp $angle iout $&i(vmeasout) err $&err signed $&signed"
-    if $amp < 2e-8
-      if err > $e10
-        set e10 = $&err
+    if $amp > 0.9e-6
+      if err > $e14
+        set e14 = $&err
       end
-    else
-      if $amp < 5e-8
-        if err > $e30
-          set e30 = $&err
+    end
+    if $amp < 1.1e-6
+      if $amp < 2e-8
+        if err > $e10
+          set e10 = $&err
         end
       else
-        if err > $emax
-          set emax = $&err
+        if $amp < 5e-8
+          if err > $e30
+            set e30 = $&err
+          end
+        else
+          if err > $emax
+            set emax = $&err
+          end
         end
       end
     end
@@ -47,7 +57,7 @@ end
 * drain offsets at 45 degrees, stage by stage, and their sum
 * The core and its copy are taken together at the output cascode, because the extracted
 * core's devices are renumbered.
-foreach amp 3e-8 1e-7
+foreach amp 3e-8 1e-7 7.07e-7 1e-6
   let c1 = $amp*cos(45*deg)
   alter i1 dc = $&c1
   alter i2 dc = $&c1
@@ -77,6 +87,7 @@ let leak_na = 1e9*max(abs(leak1), abs(leak2))
 let err_pct = $emax
 let err_30n_pct = $e30
 let err_10n_pct = $e10
-print err_pct err_30n_pct err_10n_pct iout_zero_na leak_na
+let err_1u4_pct = $e14
+print err_pct err_30n_pct err_10n_pct err_1u4_pct iout_zero_na leak_na
 .endc
 .end
