@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic
 
 all: rtl
 
@@ -64,6 +64,17 @@ plots: surface
 	signoff sim $(CONFIG) magnitude function settling -j 3 --out $(PLOTS)/main
 	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 20 --out $(PLOTS)/mismatch
 	python3 scripts/plot_datasheet.py plots $(PLOTS) doc
+
+# Peak dynamic error of turning inputs against turning rate, from rest on an axis and through
+# an axis, at three amplitudes and the three corners, outside CI (doc/dynamic_error.png).
+DYNAMIC_AT := --at amplitude=100n,300n,1u --at rpm=1k,3k,10k,30k,100k,300k --at through=0,1
+
+dynamic: setup layout
+	$(MATPLOTLIB)
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) dynamic --corner $$corner -j 2 $(DYNAMIC_AT) --out $(PLOTS)/dynamic/$$corner || exit 1; \
+	done
+	python3 scripts/plot_datasheet.py dynamic $(PLOTS) doc/dynamic_error.png
 
 # Drawn translinear core and its picture (doc/tlcore_layout.png)
 KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -77,12 +78,28 @@ def overshoot(time, signal, start, stop):
     return 100.0 * max(0.0, float(np.max(beyond)))
 
 
+def parse_step(text, time):
+    """A window given as START,STOP or START,STOP,LABEL, in seconds; STOP may be end."""
+    words = text.split(",")
+    if len(words) not in (2, 3):
+        raise MeasureError(f"the window {text} is not START,STOP or START,STOP,LABEL")
+    start = float(words[0])
+    stop = time[-1] if words[1] == "end" else float(words[1])
+    if not time[0] < start < stop <= time[-1] * 1.0001:
+        raise MeasureError(f"the window {text} is not inside the run")
+    label = words[2] if len(words) == 3 else None
+    if label is not None and not re.fullmatch(r"[a-z0-9_]+", label):
+        raise MeasureError(f"the label of the window {text} is not lower-case letters, digits and underscores")
+    return start, stop, label
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
     parser.add_argument("column")
     parser.add_argument("--step", action="append", required=True,
-                        help="start and stop of one step window, as START,STOP in seconds (STOP may be end)")
+                        help="one step window, as START,STOP in seconds (STOP may be end), with an optional "
+                             "third word that labels its own settle_LABEL_us and overshoot_LABEL_pct")
     parser.add_argument("--settle-step", type=int, default=0, help="the window whose settling time is printed")
     parser.add_argument("--name", default="settle_us")
     parser.add_argument("--tolerance", type=float, default=0.01)
@@ -93,20 +110,27 @@ def main(argv=None):
         if args.column not in data:
             raise MeasureError(f"{args.file} has no column {args.column}")
         time, signal = data["time"], data[args.column]
-        windows = []
-        for text in args.step:
-            start, stop = text.split(",")
-            start, stop = float(start), time[-1] if stop == "end" else float(stop)
-            if not time[0] < start < stop <= time[-1] * 1.0001:
-                raise MeasureError(f"the window {text} is not inside the run")
-            windows.append((start, stop))
-        start, stop = windows[args.settle_step]
-        print(f"{args.name} = {1e6 * settling_time(time, signal, start, stop, args.tolerance):.4g}")
+        windows = [parse_step(text, time) for text in args.step]
+        labels = [label for _, _, label in windows if label is not None]
+        if len(set(labels)) != len(labels):
+            raise MeasureError("two windows have the same label")
+        if not 0 <= args.settle_step < len(windows):
+            raise MeasureError(f"there is no window {args.settle_step}")
+        settling = [settling_time(time, signal, start, stop, args.tolerance) for start, stop, _ in windows]
+        figures = [(args.name, 1e6 * settling[args.settle_step])]
         if args.overshoot:
-            print(f"overshoot_pct = {max(overshoot(time, signal, *window) for window in windows):.4g}")
+            overshoots = [overshoot(time, signal, start, stop) for start, stop, _ in windows]
+            figures.append(("overshoot_pct", max(overshoots)))
+        for index, (_, _, label) in enumerate(windows):
+            if label is not None:
+                figures.append((f"settle_{label}_us", 1e6 * settling[index]))
+                if args.overshoot:
+                    figures.append((f"overshoot_{label}_pct", overshoots[index]))
     except (MeasureError, OSError, ValueError) as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
     return 0
 
 

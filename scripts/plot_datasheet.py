@@ -116,12 +116,58 @@ def plot_settling(plt, runs, target):
                   linewidth=0.9)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("Iout (nA)")
-    axis.set_xlim(30, 160)
+    axis.set_xlim(30, 280)
     axis.legend(fontsize=7)
-    axis.set_title("steps between 1 uA and 100 nA at 45 degrees", fontsize=9)
+    axis.set_title("steps between 100 nA and 1 uA or 1.4 uA at 45 degrees", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=100)
+
+
+def read_dynamic(runs, corner):
+    """Peak dynamic error in % against (through, amplitude in nA, rate in rpm)."""
+    folders = sorted((runs / "dynamic" / corner / "spec" / "dynamic").glob(f"{corner}_*"))
+    if not folders:
+        raise SystemExit(f"no dynamic runs at {corner}: run make dynamic")
+    table = {}
+    for folder in folders:
+        log = (folder / "run.log").read_text()
+        conditions = re.search(r"^conditions amplitude (\S+) rpm (\S+) through (\S+)", log, re.MULTILINE)
+        peak = re.search(r"^dynamic_pct = (\S+)", log, re.MULTILINE)
+        if not conditions or not peak:
+            raise SystemExit(f"{folder} has no conditions or no dynamic_pct")
+        key = (round(float(conditions.group(3))), round(1e9 * float(conditions.group(1))), float(conditions.group(2)))
+        table[key] = float(peak.group(1))
+    return table
+
+
+def plot_dynamic(plt, runs, target):
+    figure, axes = plt.subplots(1, 3, figsize=(8.4, 3.2), sharey=True)
+    colors = {100: "tab:red", 300: "tab:blue", 1000: "tab:green"}
+    for axis, corner in zip(axes, CORNERS):
+        table = read_dynamic(runs, corner)
+        rates = sorted({rate for _, _, rate in table})
+        print(f"{corner}: peak dynamic error in %, at " + " ".join(f"{rate:g}" for rate in rates) + " rpm")
+        for key in sorted({(t, a) for t, a, _ in table}):
+            print(f"  {'through' if key[0] else 'rest':8} {key[1]:5d} nA " + " ".join(
+                f"{table.get((*key, rate), float('nan')):7.3f}" for rate in rates))
+        for through, style, turn in ((0, "-", "from rest on an axis"), (1, "--", "through an axis")):
+            for amplitude, color in colors.items():
+                rates = sorted(rate for t, a, rate in table if (t, a) == (through, amplitude))
+                if not rates:
+                    raise SystemExit(f"no dynamic runs at {corner} for {amplitude} nA, through = {through}")
+                axis.loglog(rates, [table[(through, amplitude, rate)] for rate in rates], style, marker="o",
+                            markersize=3, color=color, linewidth=1, label=f"{amplitude} nA, {turn}")
+        # the function bench turns 90 degrees in 180 us
+        axis.axvline(15 / 180e-6, color="grey", linestyle=":", linewidth=0.8)
+        axis.set_title(LABELS[corner], fontsize=9)
+        axis.set_xlabel("turning rate (rpm)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("peak dynamic error (% of reading)")
+    axes[0].legend(fontsize=6, loc="upper left")
+    figure.suptitle("Iout error while turning, less the static error at the same angle", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
 
 
 def mismatch_samples(runs):
@@ -163,8 +209,8 @@ def plot_mismatch(plt, runs, target):
 
 
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots"):
-        raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots", "dynamic"):
+        raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC | dynamic RUNS TARGET")
     runs = Path(sys.argv[2])
     if sys.argv[1] == "surface":
         write_surface(runs, sys.argv[3])
@@ -172,6 +218,9 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    if sys.argv[1] == "dynamic":
+        plot_dynamic(plt, runs, sys.argv[3])
+        return
     doc = Path(sys.argv[3])
     plot_error_amplitude(plt, runs, doc / "error_amplitude.png")
     plot_rotation(plt, runs, doc / "rotation.png")

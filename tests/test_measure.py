@@ -119,3 +119,74 @@ def test_signal_still_moving_at_the_end_fails():
     time, signal = exponential_step(1e-6, 1e-7, 50e-6)
     with pytest.raises(measure.MeasureError):
         measure.settling_time(time, signal, 10e-6, 30e-6)
+
+
+def figures_of(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+
+# The rise's envelope leaves the 1 % band of 1.4 at 4.53 us, and its last excursion outside
+# the band lies within half a period (2 us) before that.
+RISE_US = math.log(1.3 / 0.014)
+
+
+def two_steps(tmp_path):
+    """A plain fall with tau = 2 us at 10 us, then a rise at 110 us that rings with tau = 1 us."""
+    time = np.arange(0, 200e-6, 10e-9)
+    fall = np.exp(-(time - 10e-6) / 2e-6)
+    ring = np.exp(-(time - 110e-6) / 1e-6) * np.cos(2 * np.pi * (time - 110e-6) / 4e-6)
+    signal = np.where(time < 10e-6, 1.0, np.where(time < 110e-6, 0.1 + 0.9 * fall, 1.4 - 1.3 * ring))
+    return write(tmp_path / "steps.txt", time, signal)
+
+
+def test_labelled_steps_print_their_own_figures_in_either_order(tmp_path):
+    path = two_steps(tmp_path)
+    fall_us = 1e6 * 2e-6 * math.log(0.9 / 0.001)
+    rise_overshoot = 100 * ring_peak(1e-6, 4e-6)
+    first = figures_of(run(path, "iout", "--step", "10e-6,110e-6,fall", "--step", "110e-6,end,rise", "--overshoot"))
+    second = figures_of(run(path, "iout", "--step", "110e-6,end,rise", "--step", "10e-6,110e-6,fall", "--overshoot"))
+    for figures in (first, second):
+        assert figures["settle_fall_us"] == pytest.approx(fall_us, rel=0.01)
+        assert figures["overshoot_fall_pct"] == pytest.approx(0, abs=1e-6)
+        assert figures["overshoot_rise_pct"] == pytest.approx(rise_overshoot, rel=0.02)
+        assert figures["overshoot_pct"] == pytest.approx(rise_overshoot, rel=0.02)
+        assert RISE_US - 2 < figures["settle_rise_us"] <= RISE_US
+    assert first["settle_us"] == pytest.approx(fall_us, rel=0.01)
+    assert second["settle_us"] == pytest.approx(second["settle_rise_us"])
+
+
+def test_settle_step_picks_its_window(tmp_path):
+    path = two_steps(tmp_path)
+    fall = figures_of(run(path, "iout", "--step", "10e-6,110e-6", "--step", "110e-6,end"))
+    rise = figures_of(run(path, "iout", "--step", "10e-6,110e-6", "--step", "110e-6,end", "--settle-step", "1"))
+    assert fall["settle_us"] == pytest.approx(1e6 * 2e-6 * math.log(0.9 / 0.001), rel=0.01)
+    assert RISE_US - 2 < rise["settle_us"] <= RISE_US
+    assert list(fall) == ["settle_us"]
+
+
+@pytest.mark.parametrize("steps", [
+    ["10e-6"],
+    ["10e-6,110e-6,fall,more"],
+    ["10e-6,110e-6,Fall"],
+    ["10e-6,110e-6,fall", "110e-6,end,fall"],
+    ["10e-6,1.1e-4x"],
+])
+def test_garbled_step_fails(tmp_path, steps):
+    arguments = [item for step in steps for item in ("--step", step)]
+    done = run(two_steps(tmp_path), "iout", *arguments)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_settle_step_beyond_the_windows_fails(tmp_path):
+    done = run(two_steps(tmp_path), "iout", "--step", "10e-6,110e-6", "--settle-step", "1")
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_any_step_still_moving_fails_the_run(tmp_path):
+    # the fall settles; the rise is cut off 3 us after its edge, while it still rings
+    done = run(two_steps(tmp_path), "iout", "--step", "10e-6,110e-6", "--step", "110e-6,113e-6,rise", "--overshoot")
+    assert done.returncode != 0
+    assert "=" not in done.stdout
