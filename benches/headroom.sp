@@ -43,7 +43,7 @@ foreach angle 0 45 90
   end
   op
 
-  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc
+  foreach device xrmb1 xrma1 xrm0 xrmc1 xrmb2 xrma2 xrmc2 xrmo1 xrmo2 xrmo3 xdut.xin1.xmpd xdut.xin1.xmpcd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xin2.xmpd xdut.xin2.xmpcd xdut.xin2.xmpo xdut.xin2.xmpc xdut.xout.xmcd xdut.xout.xmca xdut.xout.xmcb xdut.xout.xmcc
     set full = "n.$device"
     let id = abs(@{$full}.nsg13_lv_pmos[ids])
     let vsat = @{$full}.nsg13_lv_pmos[vsat]
@@ -56,7 +56,7 @@ foreach angle 0 45 90
       end
     end
   end
-  foreach device xdut.xin1.xmnd xdut.xin1.xmno xdut.xin2.xmnd xdut.xin2.xmno
+  foreach device xdut.xin1.xmnd xdut.xin1.xmnc xdut.xin1.xmno xdut.xin2.xmnd xdut.xin2.xmnc xdut.xin2.xmno
     set full = "n.$device"
     let id = abs(@{$full}.nsg13_hv_nmos[ids])
     let vsat = @{$full}.nsg13_hv_nmos[vsat]

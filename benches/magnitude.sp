@@ -47,7 +47,7 @@ end
 * drain offsets at 45 degrees, stage by stage, and their sum
 * The core and its copy are taken together at the output cascode, because the extracted
 * core's devices are renumbered.
-foreach amp 3e-8 1e-7
+foreach amp 3e-8 1e-7 1e-6
   let c1 = $amp*cos(45*deg)
   alter i1 dc = $&c1
   alter i2 dc = $&c1

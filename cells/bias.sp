@@ -4,7 +4,7 @@
 * from w and ng when they are left at 0. Wire loads are estimated as about 100 to 200 um of
 * Metal1/Metal2 per net at 0.1 fF/um.
 
-.subckt bias VDD VSS VBN VBP VBCP VBCD VBCI
+.subckt bias VDD VSS VBN VBP VBCP VBCD VBCI VBCR
 
 * PMOS mirror
 * 4u/10u is the VBP unit, so XMP1 is the VBP diode and both branches carry 100 nA
@@ -66,10 +66,24 @@ XMD1 CD CD VDD VDD sg13_lv_pmos w=1u l=10u
 XMD2 VBCD VBCD CD CD sg13_lv_pmos w=1u l=10u
 XMN4 VBCD VBN VSS VSS sg13_hv_nmos w=10u l=10u
 
+* return cascode line, a replica of Q
+* Two PMOS diodes at a tenth of the loop device's W/L carry the unit, so QB sits where Q
+* does near 1 uA of amplitude, and one finger of the return cascode above QB sets VBCR.
+* The two sinks take the chain's unit and the finger's. On the typical corner VBCR comes
+* within 70 mV of VDD and on the fast, hot one XMR4 is in triode. Q lies near or above the
+* return diode there, so the cascode has little to hold.
+XMR1 QA QA VDD VDD sg13_lv_pmos w=4.5u l=4.5u
+XMR2 QB QB QA QA sg13_lv_pmos w=4.5u l=4.5u
+XMR3 VBCR VBCR QB VSS sg13_hv_nmos w=2.5u l=0.5u
+XMR4 VBCR VBP VDD VDD sg13_lv_pmos w=4u l=10u
+XMR5 QB VBN VSS VSS sg13_hv_nmos w=10u l=10u
+XMR6 QB VBN VSS VSS sg13_hv_nmos w=10u l=10u
+
 * wire loads
 CREF REF VSS 15f
 CSRC SRC VSS 20f
 CDET DET VSS 5f
 CCD CD VSS 5f
+CQB QB VSS 5f
 
 .ends bias

@@ -2,9 +2,9 @@
 
 .subckt ditvecmag VDD VSS IN1 IN2 IOUT IOUT_PAD EN1 EN2 D0 D1 SEL_HI CMP_EN CMP
 
-Xbias VDD VSS VBN VBP VBCP VBCD VBCI bias
-Xin1 VDD VSS VBCI IN1 Q1 inmirror
-Xin2 VDD VSS VBCI IN2 Q2 inmirror
+Xbias VDD VSS VBN VBP VBCP VBCD VBCI VBCR bias
+Xin1 VDD VSS VBCI VBCR IN1 Q1 inmirror
+Xin2 VDD VSS VBCI VBCR IN2 Q2 inmirror
 Xcore VDD Q1 Q2 DC O1 O2 O3 tlcore
 Xout VDD VSS VBCP VBCD DC O1 O2 O3 IOUT IOUT_PAD ICMP outmirror
 Xdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 ICMP testdac

@@ -5,7 +5,7 @@
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xbias vdd vss vbn vbp vbcp vbcd vbci bias
+xbias vdd vss vbn vbp vbcp vbcd vbci vbcr bias
 
 * output mirror, each copy fed from a source, IOUT into the next stage
 xout vdd vss vbcp vbcd dc o1 o2 o3 iout iout_pad icmp outmirror
@@ -19,7 +19,7 @@ vpad iout_pad 0 0.5
 vicmp icmp 0 0.5
 
 * input mirror, Q held where the loop puts it
-xin vdd vss vbci in q inmirror
+xin vdd vss vbci vbcr in q inmirror
 iin in 0 dc 0
 vq q 0 dc 0.6
 
