@@ -27,14 +27,14 @@ foreach net q1 q2 dc o1 o2 o3 n0 dm0
 end
 op
 
-foreach device xrmb1 xrma1 xrm0 xrmc1 xrmo1 xdut.xin1.xmpd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xout.xmcd xdut.xout.xmc0 xdut.xout.xmca
+foreach device xrmb1 xrma1 xrm0 xrmc1 xrmo1 xdut.xin1.xmpd xdut.xin1.xmpcd xdut.xin1.xmpo xdut.xin1.xmpc xdut.xout.xmcd xdut.xout.xmc0 xdut.xout.xmca
   set full = "n.$device"
   let id = abs(@{$full}.nsg13_lv_pmos[ids])
   let va = id/@{$full}.nsg13_lv_pmos[gds]
   let vds = @{$full}.nsg13_lv_pmos[vds]
   echo "early $device pmos id_na $&id vds $&vds va $&va"
 end
-foreach device xdut.xin1.xmnd xdut.xin1.xmno
+foreach device xdut.xin1.xmnd xdut.xin1.xmnc xdut.xin1.xmno
   set full = "n.$device"
   let id = abs(@{$full}.nsg13_hv_nmos[ids])
   let va = id/@{$full}.nsg13_hv_nmos[gds]
