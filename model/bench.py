@@ -118,7 +118,7 @@ def simulate_blocks(corner, loop):
     for current in CURRENTS:
         v_q = corner.vdd - 2.0 * loop.diode_vsg(current)
         steps += [f"alter iin dc = {current:.6e}", f"alter vq dc = {v_q:.6f}", "op",
-                  f'echo "input {current:.6e} $&v(in) $&v(xin.a) $&v(xin.r) $&v(q)"']
+                  f'echo "input {current:.6e} $&v(in) $&v(xin.a) $&v(xin.r) $&v(q) $&v(xin.ad) $&v(xin.qd)"']
     return spice.run("blocks", "blocks", fill(corner, {"steps": "\n".join(steps)}), corner.workdir)
 
 
@@ -155,6 +155,8 @@ class Parameters:
     v_a: Curve         # pin mirror's output drain
     v_r: Curve         # return diode
     v_q: Curve         # loop node Q
+    v_ad: Curve        # pin diode's drain under its cascode
+    v_qd: Curve        # return diode's drain under its cascode
     v_dc: Curve
     v_o1: Curve
     v_dm0: Curve       # M0's drain under its cascode
@@ -217,8 +219,8 @@ def extract(corner):
     output = rows(result, "output", 5)
     v_dc, v_o1, v_dm0 = (Curve(CURRENTS, output[:, k]) for k in (1, 2, 4))
     leak_out = rows(result, "output_zero", 1)[0, 0]
-    inputs = rows(result, "input", 5)
-    v_in, v_a, v_r, v_q = (Curve(CURRENTS, inputs[:, k]) for k in (1, 2, 3, 4))
+    inputs = rows(result, "input", 7)
+    v_in, v_a, v_r, v_q, v_ad, v_qd = (Curve(CURRENTS, inputs[:, k]) for k in range(1, 7))
     leak = rows(simulate_leakage(corner, v_in(3e-8)), "dac_leak", 2)[0]
     leak_pin = float(np.max(np.abs(leak)))
 
@@ -238,19 +240,22 @@ def extract(corner):
         pairs["loop_mc_diode"].append((current, vsg_loop, vsg_loop))
         vsg_pin = corner.vdd - v_in(current)
         pairs["pin"].append((current, vsg_pin, corner.vdd - v_a(current)))
-        pairs["pin_diode"].append((current, vsg_pin, vsg_pin))
+        pairs["pin_diode"].append((current, vsg_pin, corner.vdd - v_ad(current)))
         pairs["return"].append((current, v_r(current), v_q(current)))
-        pairs["return_diode"].append((current, v_r(current), v_r(current)))
+        pairs["return_diode"].append((current, v_r(current), v_qd(current)))
     result = simulate_drains(corner, pairs)
 
     def early(tag):
         at_drain = np.abs(rows(result, tag, 2)[:, 1])
         at_diode = np.abs(rows(result, f"{tag}_diode", 2)[:, 1])
-        gate, drain = np.array([p[1] for p in pairs[tag]]), np.array([p[2] for p in pairs[tag]])
+        # The reference drain is the diode's own, which a cascode may hold below its gate.
+        reference = np.array([p[2] for p in pairs[f"{tag}_diode"]])
+        drain = np.array([p[2] for p in pairs[tag]])
         # Where the two drains lie within 2 mV the secant is noise, so those points are
         # left out and the curve is read between its neighbours.
-        apart = np.abs(drain - gate) > 2e-3
-        slope = 1.0 / devices.early_voltage(at_drain[apart], at_diode[apart], drain[apart], gate[apart], ut)
+        apart = np.abs(drain - reference) > 2e-3
+        slope = 1.0 / devices.early_voltage(at_drain[apart], at_diode[apart], drain[apart],
+                                            reference[apart], ut)
         return EarlyCurve(CURRENTS[apart], slope)
 
     constants = mismatch_constants()
@@ -262,7 +267,8 @@ def extract(corner):
                   "pin": constants["lv_pmos_factuo"] / np.sqrt(areas["pindev"]),
                   "return": constants["hv_nmos_factuo"] / np.sqrt(areas["returndev"])}
 
-    return Parameters(corner.vdd, loop, pin_gm_id, return_gm_id, v_in, v_a, v_r, v_q, v_dc, v_o1,
+    return Parameters(corner.vdd, loop, pin_gm_id, return_gm_id, v_in, v_a, v_r, v_q, v_ad, v_qd,
+                      v_dc, v_o1,
                       v_dm0, early("pin"), early("return"), early("loop_mc"), early("loop_m0"),
                       early("loop_mo"),
                       leak_pin, float(leak_out), sigma_vt, sigma_beta, float(fit_error))
@@ -275,8 +281,8 @@ def output_current(p, i1, i2):
     loop_currents = []
     for current in (i1, i2):
         current = current + p.leak_pin
-        current *= translinear.mirror_gain(p.vdd - p.v_a(current), p.vdd - p.v_in(current), p.early_pin(current))
-        current *= translinear.mirror_gain(p.v_q(current), p.v_r(current), p.early_return(current))
+        current *= translinear.mirror_gain(p.vdd - p.v_a(current), p.vdd - p.v_ad(current), p.early_pin(current))
+        current *= translinear.mirror_gain(p.v_q(current), p.v_qd(current), p.early_return(current))
         loop_currents.append(current)
     i0, vsg_m0 = translinear.core(*loop_currents, p.loop, p.vdd, p.v_dc, p.early_mc, m0_vsg(p))
     return translinear.output_copy(i0, vsg_m0, p.loop, p.vdd, p.v_o1, p.early_mo) + p.leak_out

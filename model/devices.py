@@ -91,10 +91,11 @@ def fit_threshold(current, vsg, n, ispec, ut):
     raise ValueError("threshold fit did not converge")
 
 
-def early_voltage(current_at_drain, current_at_diode, vsd, vsg, ut):
-    """Early voltage between the diode's drain voltage and the copy's, from the forward
-    currents at both drain voltages and the same gate (secant, so it holds over the whole step)."""
-    saturation = (1.0 - np.exp(-vsg / ut)) / (1.0 - np.exp(-vsd / ut))
+def early_voltage(current_at_drain, current_at_diode, vsd, reference, ut):
+    """Early voltage between the diode's drain voltage (reference, VSG for a plain diode) and
+    the copy's, from the currents at both drain voltages and the same gate (secant, so it
+    holds over the whole step)."""
+    saturation = (1.0 - np.exp(-reference / ut)) / (1.0 - np.exp(-vsd / ut))
     ratio = current_at_drain / current_at_diode * saturation - 1.0
     with np.errstate(divide="ignore"):
-        return (vsd - vsg) / ratio
+        return (vsd - reference) / ratio
