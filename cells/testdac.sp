@@ -50,16 +50,19 @@ XmN PL VBN VSS VSS sg13_hv_nmos w=10u l=10u
 XmPL PL PL VDD VDD sg13_lv_pmos w=4u l=10u
 
 * gate line, its own hv diode leg, biased in every mode
-* The diode is two units of cells fed twice the unit current, which halves the line's time
-* constant at test entry.
-XmPG G PL VDD VDD sg13_lv_pmos w=8u l=10u ng=2
-XmG G G VSS VSS sg13_hv_nmos w=23u l=40u ng=46
+* The line carries about 100 pF of gate, and at test entry the units leave triode for
+* saturation and kick it by tens of mV. The diode is therefore four units of cells fed four
+* times the unit current, so the test current is within 0.5 % of its final value at the
+* first sample, 175 us after entry.
+XmPG G PL VDD VDD sg13_lv_pmos w=16u l=10u ng=4
+XmG G G VSS VSS sg13_hv_nmos w=46u l=120u ng=92
 
 * cascode line
-* One long diode at the unit current sits about 0.2 V above the cascodes' own VGS, which
-* places every unit's drain there.
+* One long diode at the unit current sits 0.2 to 0.28 V above the cascodes' own VGS, which
+* places every unit's drain 40 to 60 mV above its saturation voltage. On the fast, hot
+* corner that leaves the reference's cascodes 0.17 V below ICMP.
 XmPC CAS PL VDD VDD sg13_lv_pmos w=4u l=10u
-XmC CAS CAS VSS VSS sg13_hv_nmos w=1u l=20u
+XmC CAS CAS VSS VSS sg13_hv_nmos w=1u l=30u
 
 * IN1: 1, 2 and 4 units
 Xd11 VDD VSS CAS EN1N VDD G1A1 G1B1 testdac_drive
@@ -104,10 +107,13 @@ CIREF IREF 0 10f
 .ends testdac
 
 * group of unit cells and its two cascodes
-* Every cell is one 0.5u/40u finger, so ratios are counted in cells. The cascodes double as
-* the switches: the one on the output and the one on VDD take their gates from CAS or VSS.
+* Every cell is one 0.5u/120u finger, so ratios are counted in cells. At 3 to 6 nA a cell
+* sits in moderate inversion (gm/Id 11.5 /V on the slow, cold corner against 16.9 at
+* L = 40 um), so the longer cell cuts the groups' share of the window sigma by 2.5 for three
+* times the area. The cascodes double as the switches: the one on the output and the one
+* on VDD take their gates from CAS or VSS.
 .subckt testdac_cells OUT DUMP GA GB G CAS VSS n=23 nc=2
-XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=40u ng={n}
+XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=120u ng={n}
 XmA OUT GA S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
 XmB DUMP GB S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
 .ends testdac_cells
