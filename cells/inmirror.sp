@@ -6,11 +6,12 @@
 .subckt inmirror VDD VSS VBCI VBCR IN Q
 
 * PMOS mirror at the pin
-* 200 um2 a device. W/L = 2 keeps the diode above 5 UT at 21 nA on the fast, hot corner,
-* where W/L = 8 left 3.6 UT and a 2.4 % copy error, and the pin 0.52 V below VDD at
-* 1.4 uA on the slow, cold corner. L = 10 um for a low drain dependence.
-XMPD AD IN VDD VDD sg13_lv_pmos w=20u l=10u ng=2
-XMPO A  IN VDD VDD sg13_lv_pmos w=20u l=10u ng=2
+* 196 um2 a device. W/L = 1 keeps the diode near 6 UT at 21 nA on the fast, hot corner,
+* where W/L = 8 left 3.6 UT and a 2.4 % copy error, and puts the pin 0.58 V below VDD at
+* 1.4 uA on the slow, cold corner. Against W/L = 2 it takes 0.1 % off the error on the
+* fast, hot corner and a little off the window's sigma, for 0.7 us more settling there.
+XMPD AD IN VDD VDD sg13_lv_pmos w=14u l=14u ng=2
+XMPO A  IN VDD VDD sg13_lv_pmos w=14u l=14u ng=2
 
 * cascodes on VBCI, gates referred to VDD
 * The diode has a cascode equal to its copy's, with the diode connection taken at the pin
