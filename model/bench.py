@@ -21,6 +21,7 @@ CURRENTS = np.geomspace(0.5e-9, 2e-6, 29)
 AMPLITUDES = [3e-8, 5e-8, 7e-8, 1e-7, 1.5e-7, 2e-7, 3e-7, 5e-7, 7e-7, 1e-6]
 FULL_SCALE = 1e-6
 SIGMA_AMPLITUDE = 3e-7
+WINDOW_CODES = (0, 3)
 SURFACE_AMPLITUDES = [1e-8, 2e-8, 3e-8, 5e-8, 7e-8, 1e-7, 2e-7, 3e-7, 5e-7, 7e-7, 1e-6, 1.4e-6]
 
 # ID against VSG of the loop device is taken at this drain voltage
@@ -125,6 +126,57 @@ def simulate_blocks(corner, loop):
 def simulate_leakage(corner, pin_level):
     """Current that the switched-off test DAC draws from each pin."""
     return spice.run("leak", "leak", fill(corner, {"pin_level": f"{pin_level:.6f}"}), corner.workdir)
+
+
+def dac_groups(netlist):
+    """Unit-cell groups of the test DAC: instance name, output net and cell count."""
+    groups = []
+    for words in spice.subcircuit(netlist, "testdac"):
+        if any(w.lower() == "testdac_cells" for w in words):
+            count = next((spice.spice_number(w.split("=", 1)[1]) for w in words if w.lower().startswith("n=")),
+                         None)
+            if count is None:
+                raise spice.SimulationError(f"{words[0]} gives no cell count")
+            groups.append((words[0].lower(), words[1].lower(), int(count)))
+    if not groups:
+        raise spice.SimulationError("no unit-cell groups in testdac")
+    return groups
+
+
+def dac_cell_area_um2(netlist):
+    """Gate area of one DAC cell, from the unit device of testdac_cells (w = n * cell width)."""
+    unit = [w for w in spice.subcircuit(netlist, "testdac_cells") if w[0].lower() == "xmu"]
+    if len(unit) != 1:
+        raise spice.SimulationError("testdac_cells has no single unit device XmU")
+    words = unit[0]
+    width = next((w for w in words if w.lower().startswith("w=")), "")
+    match = re.fullmatch(r"w=\{n\*([0-9.]+[a-z]*)\}", width.lower())
+    if not match:
+        raise spice.SimulationError(f"cannot read the cell width from {width!r}")
+    return spice.spice_number(match.group(1)) * spice.parameter(words, "l") * 1e12
+
+
+def simulate_window(corner, groups, pin_level):
+    """Each DAC group's current and its unit's gm/ID in test mode, codes 0 and 3, with the
+    low reference and then the high one."""
+    steps = []
+    for code in WINDOW_CODES:
+        steps += [f"alter vd0 dc = {corner.vdd * (code % 2):.4f}",
+                  f"alter vd1 dc = {corner.vdd * (code // 2):.4f}"]
+        for select in (0, 1):
+            steps += [f"alter vsel dc = {corner.vdd * select:.4f}", "op"]
+            for name, _, _ in groups:
+                device = f"@n.xdac.{name}"
+                steps.append(f'echo "group {code} {select} {groups_index(groups, name)} '
+                             f'$&{device}.xma.nsg13_hv_nmos[ids] $&{device}.xmu.nsg13_hv_nmos[gm] '
+                             f'$&{device}.xmu.nsg13_hv_nmos[ids]"')
+    return spice.run("window", "window", fill(corner, {"steps": "\n".join(steps),
+                                                       "pin_level": f"{pin_level:.6f}"}),
+                     corner.workdir)
+
+
+def groups_index(groups, name):
+    return [g[0] for g in groups].index(name)
 
 
 def simulate_drains(corner, pairs):
@@ -311,8 +363,9 @@ def error_pct(p, amplitude, angle_deg):
     return 100.0 * (output_current(p, i1, i2) / amplitude - 1.0)
 
 
-def sigma_pct(p, amplitude, angle_deg=45.0):
-    """Sigma of Iout from the threshold and current-factor mismatch of every signal device."""
+def path_terms(p, amplitude, angle_deg=45.0):
+    """Each group's share of the relative sigma of Iout, from the threshold and
+    current-factor mismatch of every signal device."""
     angle = np.radians(angle_deg)
     i1, i2 = amplitude * np.cos(angle), amplitude * np.sin(angle)
     loop = p.loop
@@ -328,11 +381,67 @@ def sigma_pct(p, amplitude, angle_deg=45.0):
     for current in (i1, i2):
         loops.append([term(loop_gm_id(current), "loop"), term(loop_gm_id(current), "loop"),
                       term(loop_gm_id(current ** 2 / i0), "loop")])
-    # MO1 is M0's size at M0's current, so both carry the same term
+    # MO1 and MO3 are M0's size at M0's current, so all carry the same term
     m0 = copy = term(loop_gm_id(i0), "loop")
-    channels = [np.sqrt(2) * np.hypot(term(p.pin_gm_id(c), "pin"), term(p.return_gm_id(c), "return"))
+    # a pair of devices, diode and output, in each mirror
+    channels = [(np.sqrt(2) * term(p.pin_gm_id(c), "pin"), np.sqrt(2) * term(p.return_gm_id(c), "return"))
                 for c in (i1, i2)]
-    return 100.0 * translinear.vector_length_sigma(angle, loops[0], loops[1], m0, copy, *channels)
+    return translinear.vector_length_terms(angle, loops[0], loops[1], m0, copy, *channels)
+
+
+def sigma_pct(p, amplitude, angle_deg=45.0):
+    return 100.0 * translinear.quadrature(path_terms(p, amplitude, angle_deg))
+
+
+@dataclass
+class TestPoint:
+    """The test DAC at one code: current into each pin, cell counts, one cell's gm/ID."""
+    code: int
+    itest: float
+    channel_cells: list
+    low_cells: int
+    added_cells: int
+    cell_gm_id: float
+
+
+def test_points(corner, netlist, pin_level):
+    groups = dac_groups(netlist)
+    found = rows(simulate_window(corner, groups, pin_level), "group", 6)
+    points = []
+    for code in WINDOW_CODES:
+        state = {}
+        for row in found:
+            if int(row[0]) == code:
+                state[(int(row[1]), int(row[2]))] = row[3:]
+        if len(state) != 2 * len(groups):
+            raise spice.SimulationError(f"the window run misses groups at code {code}")
+        largest = max(abs(v[0]) for v in state.values())
+        on = {key: abs(v[0]) > 0.01 * largest for key, v in state.items()}
+        channels = {}
+        low = added = 0
+        itest = []
+        for index, (name, output, cells) in enumerate(groups):
+            if output == "iref":
+                if on[(0, index)]:
+                    low += cells
+                elif on[(1, index)]:
+                    added += cells
+            elif on[(0, index)]:
+                channels[output] = channels.get(output, 0) + cells
+                itest.append(abs(state[(0, index)][0]))
+        if len(channels) != 2 or not low or not added:
+            raise spice.SimulationError(f"the window run found no channels or references at code {code}")
+        gm, current = state[(0, 0)][1], abs(state[(0, 0)][2])
+        points.append(TestPoint(code, sum(itest) / 2, list(channels.values()), low, added, gm / current))
+    return points
+
+
+def window_budget(p, point, cell_area, constants):
+    """Sigma of the low and high margins, term by term, at one test code."""
+    cell = np.hypot(point.cell_gm_id * constants["hv_nmos_delvto"], constants["hv_nmos_factuo"]) \
+        / np.sqrt(cell_area)
+    path = path_terms(p, np.sqrt(2) * point.itest)
+    return translinear.window_terms(path, cell, point.channel_cells, point.low_cells, point.added_cells)
 
 
 # the transistors
@@ -371,6 +480,19 @@ def bench():
     print(f"fit_pct = {p.fit_error_pct:.3f}")
     print(f"leak_pin_na = {p.leak_pin * 1e9:.4f}")
     print(f"sigma_pct = {sigma_pct(p, SIGMA_AMPLITUDE):.3f}")
+    print("budget 300nA " + " ".join(f"{name.replace(' ', '_')} {100 * value:.3f}"
+                                      for name, value in path_terms(p, SIGMA_AMPLITUDE).items()))
+
+    # the test window's sigma, term by term, from the kit's mismatch constants
+    netlist = corner.netlist.read_text()
+    constants = mismatch_constants()
+    cell_area = dac_cell_area_um2(netlist)
+    for point in test_points(corner, netlist, p.v_in(1e-7)):
+        low, high = window_budget(p, point, cell_area, constants)
+        for margin, terms in (("lo", low), ("hi", high)):
+            print(f"window_budget code {point.code} {margin} itest_na {point.itest * 1e9:.2f} " +
+                  " ".join(f"{name.replace(' ', '_')} {100 * value:.3f}" for name, value in terms.items()))
+            print(f"window_sigma_{margin}_code{point.code}_pct = {100 * translinear.quadrature(terms):.3f}")
     print(f"gap_pct = {gap:.3f}")
 
     # make surface asks for the whole error surface as well

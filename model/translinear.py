@@ -66,17 +66,56 @@ def loop_mismatch(terms):
     return float(np.sqrt(np.sum(np.square(terms))))
 
 
-def vector_length_sigma(angle, loop1, loop2, m0, copy, channel1, channel2):
-    """Relative sigma of Iout at one angle, M0 being in both loops and the copy's reference.
+def vector_length_terms(angle, loop1, loop2, m0, copy, channel1, channel2):
+    """Each group's share of the relative sigma of Iout at one angle, M0 being in both loops
+    and the copy's reference.
 
     loop1 and loop2 hold the terms of MBk, MAk and MCk, m0 and copy those of M0 and MO1, and
-    channelk that of the pin mirror and return of channel k. With lambda from eq. 8.36,
-    I0^2 = I1^2 / lambda1 + I2^2 / lambda2, so ln I0 moves by -c^2/2 d(ln lambda1) -
-    s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1. M0 enters both
-    loops against the copy, so its weight is 1 - (c^2 + s^2)/2 = 1/2 at every angle.
+    channelk those of the pin pair and return of channel k, as (pin, return). With lambda
+    from eq. 8.36, I0^2 = I1^2 / lambda1 + I2^2 / lambda2, so ln I0 moves by -c^2/2
+    d(ln lambda1) - s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1. M0
+    enters both loops against the copy, so its weight is 1 - (c^2 + s^2)/2 = 1/2 at every
+    angle. Each channel carries its whole gain error into I_k, with weight c^2 or s^2.
     """
     c2, s2 = np.cos(angle) ** 2, np.sin(angle) ** 2
-    own = (c2 / 2) ** 2 * loop_mismatch(loop1) ** 2 + (s2 / 2) ** 2 * loop_mismatch(loop2) ** 2
-    variance = own + (m0 / 2) ** 2 + copy ** 2
-    variance += (c2 * channel1) ** 2 + (s2 * channel2) ** 2
-    return float(np.sqrt(variance))
+    return {
+        "pin pairs": float(np.hypot(c2 * channel1[0], s2 * channel2[0])),
+        "returns": float(np.hypot(c2 * channel1[1], s2 * channel2[1])),
+        "core loops": float(np.hypot(c2 / 2 * loop_mismatch(loop1), s2 / 2 * loop_mismatch(loop2))),
+        "M0": m0 / 2,
+        "copy": float(copy),
+    }
+
+
+def quadrature(terms):
+    return float(np.sqrt(np.sum(np.square(list(terms.values())))))
+
+
+def vector_length_sigma(angle, loop1, loop2, m0, copy, channel1, channel2):
+    """Relative sigma of Iout at one angle, the terms of vector_length_terms together."""
+    return quadrature(vector_length_terms(angle, loop1, loop2, m0, copy, channel1, channel2))
+
+
+def window_terms(path, cell, channel_cells, low_cells, added_cells):
+    """Each group's share of the sigma of both window margins at 45 degrees.
+
+    path holds the signal path's terms (vector_length_terms), cell the relative sigma of one
+    DAC cell, channel_cells the cells that feed each input, low_cells those of the low
+    reference and added_cells those that the high reference adds. A group of N identical
+    cells has sigma cell / sqrt(N). Each channel enters Iout with weight 1/2, and the high
+    reference holds the low one's cells and the added ones in proportion to their counts.
+    A margin is ICMP/IREF - 1 or 1 - ICMP/IREF, so each term is scaled by that ratio,
+    sqrt(2) times a channel's cells over the reference's.
+    """
+    dac = float(np.sqrt(sum((cell / np.sqrt(n) / 2) ** 2 for n in channel_cells)))
+    high_cells = low_cells + added_cells
+    itest_cells = float(np.mean(channel_cells))
+    low = dict(path, **{"DAC channels": dac, "low reference": cell / np.sqrt(low_cells),
+                        "high addition": 0.0})
+    high = dict(path, **{"DAC channels": dac,
+                         "low reference": cell * np.sqrt(low_cells) / high_cells,
+                         "high addition": cell * np.sqrt(added_cells) / high_cells})
+    low_ratio = np.sqrt(2) * itest_cells / low_cells
+    high_ratio = np.sqrt(2) * itest_cells / high_cells
+    return ({name: low_ratio * value for name, value in low.items()},
+            {name: high_ratio * value for name, value in high.items()})

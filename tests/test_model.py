@@ -105,3 +105,67 @@ def test_an_unfilled_field_fails(tmp_path, monkeypatch):
     deck = "* field\n.include {{header}}\n.control\necho \"broken done\"\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         run_deck(tmp_path, monkeypatch, deck)
+
+
+def test_window_terms_count_cells_and_scale_by_the_margin_ratio():
+    path = {"pin pairs": 0.0, "returns": 0.0, "core loops": 0.0, "M0": 0.0, "copy": 0.0}
+    cell = 0.02
+    low, high = translinear.window_terms(path, cell, [23, 23], 31, 3)
+    low_ratio, high_ratio = np.sqrt(2) * 23 / 31, np.sqrt(2) * 23 / 34
+    # two channels of 23 cells, each at weight 1/2
+    assert low["DAC channels"] == pytest.approx(low_ratio * cell / np.sqrt(46))
+    assert low["low reference"] == pytest.approx(low_ratio * cell / np.sqrt(31))
+    assert low["high addition"] == 0.0
+    # the high reference is 34 cells in all, 31 of them shared with the low one
+    assert translinear.quadrature({k: high[k] for k in ("low reference", "high addition")}) == \
+        pytest.approx(high_ratio * cell / np.sqrt(34))
+    assert high["high addition"] == pytest.approx(high_ratio * cell * np.sqrt(3) / 34)
+
+
+def test_window_terms_halve_with_four_times_the_cells():
+    path = {"copy": 0.0}
+    low, _ = translinear.window_terms(path, 0.02, [23, 23], 31, 3)
+    wide, _ = translinear.window_terms(path, 0.02, [92, 92], 124, 12)
+    assert wide["DAC channels"] == pytest.approx(low["DAC channels"] / 2)
+    assert wide["low reference"] == pytest.approx(low["low reference"] / 2)
+
+
+def test_window_terms_carry_the_signal_path():
+    path = {"copy": 0.01}
+    low, high = translinear.window_terms(path, 0.0, [23, 23], 31, 3)
+    assert low["copy"] == pytest.approx(np.sqrt(2) * 23 / 31 * 0.01)
+    assert high["copy"] == pytest.approx(np.sqrt(2) * 23 / 34 * 0.01)
+
+
+def test_vector_length_terms_at_45_degrees():
+    # only the pin pairs mismatch: each channel at weight 1/2, so p / sqrt(2) in all
+    terms = translinear.vector_length_terms(np.pi / 4, [0, 0, 0], [0, 0, 0], 0.0, 0.0,
+                                            (0.01, 0.0), (0.01, 0.0))
+    assert terms["pin pairs"] == pytest.approx(0.01 / np.sqrt(2))
+    assert terms["returns"] == 0.0
+    # M0 at weight 1/2 and the copy in full, at any angle
+    terms = translinear.vector_length_terms(0.3, [0, 0, 0], [0, 0, 0], 0.004, 0.003, (0, 0), (0, 0))
+    assert terms["M0"] == pytest.approx(0.002)
+    assert terms["copy"] == pytest.approx(0.003)
+
+
+DAC = """.subckt testdac VDD VSS IN1 IREF
+Xu11 IN1 VDD GA GB G CAS VSS testdac_cells n=23 nc=2
+Xur1 IREF VDD GC GD G CAS VSS testdac_cells n=31 nc=3
+.ends testdac
+.subckt testdac_cells OUT DUMP GA GB G CAS VSS n=23 nc=2
+XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=120u ng={n}
+.ends testdac_cells
+"""
+
+
+def test_dac_groups_and_cell_area_from_a_netlist():
+    assert bench.dac_groups(DAC) == [("xu11", "in1", 23), ("xur1", "iref", 31)]
+    assert bench.dac_cell_area_um2(DAC) == pytest.approx(60.0)
+
+
+def test_a_cell_width_that_cannot_be_read_fails():
+    with pytest.raises(spice.SimulationError):
+        bench.dac_cell_area_um2(DAC.replace("w={n*0.5u}", "w=11.5u"))
+    with pytest.raises(spice.SimulationError):
+        bench.dac_groups(DAC.replace(" n=23 nc=2\nXur1", " nc=2\nXur1"))
