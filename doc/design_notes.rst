@@ -138,7 +138,8 @@ M0's 0.43 V (-0.76 %) because IOUT keeps its compliance to VDD - 0.35 V, and the
 loses -0.83 % between Q at 0.25 V and its diode at 0.61 V. A W/L 20 return would gain
 0.1 % for 3 us more settling, and a W/L 12 loop 0.6 % for +1.1 % at 30 nA on the fast,
 hot corner. The row is met with 0.35 % to spare, and the budget stays unmet at this
-corner.
+corner. The drain levels were designed out later (see "Drain levels designed out"), and
+the budget is now met there with 1.99 %.
 
 Return line and settling
 ------------------------
@@ -279,4 +280,150 @@ The headroom margin stayed at 37.6 mV in every attempt, because another device s
 The stretch row needs W/L 15 or more, which breaks the binding 30 nA row on the fast,
 hot corner, and W/L 15 lowers IC at 1.4 uA by only a third, far from the IC below 0.1 of
 weak inversion, which would need a W/L near 60 (first review, R1). None of the attempts
-was taken. Attempt 3 is the first step if the window margin is ever widened.
+was taken. Attempt 3 is the first step if the window margin is ever widened. Once the
+drain levels were designed out the stretch row was met at W/L 10 (1.28 %), and the loop's
+inversion at 1.4 uA is unchanged.
+
+Drain levels designed out
+-------------------------
+
+At ss, -20 C, 1.08 V, 1 uA and 45 degrees the error split into the loop's moderate
+inversion (about -1.0 %), MC's drain (-0.55 %), the copies at 0.27 V of VSD against M0's
+0.43 V (-0.76 %), the hv return with Q at 0.25 V against its diode at 0.61 V (-0.83 %) and
+the pin mirror (-0.45 %). We removed the last three by putting each diode's drain at its
+copy's level, with a cascode in the diode's own leg and the diode connection taken above
+it, so that no new slow node appears.
+
+* M0 drains through a cascode equal to the copies' own (XMC0 in outmirror, core ports N0
+  and DM0). The copy term falls to half, because M0 now sits at a lower VSD than MB and
+  MA inside the loop and I0 grows with the root of M0's strength. Schematic runs of the
+  magnitude bench: 3.65 to 3.29 % at ss and 1.93 to 1.69 % at tt, while the 30 nA error
+  on ff moved from 5.95 to 6.11 %, where the cascode is in triode and M0 a plain diode.
+  The first cut named M0's drain D0 at the top level, which is also the DAC's code pin,
+  and Iout read 22 uA. It is DM0 now.
+* The pin diode drains through a copy of the pin cascode (XMPCD), with its gate taken at
+  the pin. With 10u/1u cascodes the 30 nA error on ff rose to 6.21 %, because a cascode in
+  triode at |VGS| 0.38 V draws about 25 pA of gate current from each side. 5u/0.5u gave
+  6.04 % and 2.5u/0.25u gives 5.98 %. The shorter cascodes also raised the copy's drain,
+  and the headroom went from 37.6 to 67.3 mV.
+* The return diode drains through an hv cascode (XMNC) whose gate line VBCR comes from a
+  replica of Q in the bias block: two lv PMOS diodes of W/L 1 on one PTAT unit and one
+  cascode finger above them. At ss QD lies within 57 mV of Q from 300 nA to 1.4 uA.
+  Replicas with the loop's own finger (7.5u/4.5u) left the replica 33 mV above Q at ss,
+  1 uA. A 20u/2u cascode finger put VBCR within 6 to 30 mV of VDD on tt and ff, because
+  the hv body effect adds about 0.15 V at 0.5 V of VSB. An 80u/1u cascode loads R with its
+  triode channel on ff and cost 1.2 us of settling, so it is 20u/0.5u.
+
+Together the three changes moved the error at ss from 3.64 to 2.34 %, and the stage split
+at 1 uA and 45 degrees now reads -0.01 % for the pin mirror and +0.03 % for the return
+(magnitude bench, extracted core). The pin mirror then went from W/L 2 to W/L 1 at the same
+area, which took the fast, hot error from 2.01 to 1.88 % for 0.7 us more settling there.
+
+Test DAC cells and the window's sigma
+-------------------------------------
+
+We budgeted the window's sigma term by term on transistors before spending area: a scratch
+copy of the cells switched each instance's mismatch on or off (mm_ok) from a deck
+parameter, and the window bench ran 20 samples for each group. At ss, code 0, the DAC's
+units and references gave 0.56 % of the low margin's 1.46 %, against 0.76 % for the
+returns, 0.66 % for MO3 against M0 and 0.53 % for the pin pairs. Note that an instance
+with mm_ok = 0 draws no random number, so a group switched on alone takes the first draws
+of each seed, and the one-instance groups read 10 to 15 % low in 20 samples (60 samples
+agree with gm/ID times the threshold sigma).
+
+The units went from 0.5u/40u to 0.5u/120u. At 3 to 6 nA a cell then sits in moderate
+inversion (gm/ID 11.5 /V at ss against 16.9), so three times the area cuts the DAC's share
+by 2.5, to 0.23 % at ss, code 0. The gate line grew from about 27 to 98 pF. With the old
+two-unit diode and L = 160 um it settled with a time constant near 94 us at ss, and the
+code-0 test current was 8.8 % high at the first sample, so the diode now has four units
+fed four units of current. The cascode line's diode went from 1u/20u to 1u/30u, because
+with the longer cells the units' drains sat at 0.16 V, below their saturation voltage.
+L = 160 um with a 1u/40u cascode diode left the reference's cascodes only 0.12 V below ICMP
+on ff, and bought little once the signal path dominates.
+
+The model's budget (model bench, kit's constants) agrees with the transistors within 7 %:
+at ss, code 0 it gives 1.12 % and 1.02 % for the low and high margins against 1.15 % and
+1.05 % from 20 samples.
+
+Targets of the margins that stay open
+-------------------------------------
+
+The architecture's Margins section sets targets beyond the rows. These remain unmet, each
+after the attempts below (whole circuit, extracted core, unless a line says schematic).
+
+*Window at 1 % at every corner and code.* The rows (at least 0 %) are met everywhere, and
+the least margins are 0.53 % (ss, code 0, high), 0.71 % (ff, code 0, high), 0.87 % (tt,
+code 0, high) and 0.96 % (ss, code 3, low). At code 0 the high margin's mean is 3.7 to
+4.0 %, so sigma would have to fall to about 0.9 % at ss and 0.57 % on ff, where it reads
+1.05 % and 0.72 %, and the signal path alone is above that.
+
+1. Longer DAC cells (above): ss, code 0, high from -0.12 to 0.46 %.
+2. More area in the input channel: pin pairs of 392 and 800 um2 and returns of 2250 and
+   2940 um2 lower the channel's sigma from 0.78 % to 0.65 to 0.70 %, for 16 to 24 us of
+   settling on ff (limit 20 us). A 3:1 pin mirror into a three-unit return diode, which
+   runs the return line at three times the current, settled in 13.97 us against 13.95 us,
+   because the pin line slows by as much as the return line speeds up.
+3. The core at 1.78 times the area (fingers of 10u/6u, same W/L, core as a schematic): sigma
+   at ss, code 0, high went from 1.07 to 0.97 %, but the margin read 0.33 % against 0.41 %
+   with the drawn core of the present size, because the static error moved, and settling
+   on ff grew by 0.8 us.
+4. A smaller return (100u/10u): settling on ff 10.95 us, but the window's sigma grew and
+   the margins fell to 0.21 % (ss, code 0, high) and 0.31 % (ss, code 3, low).
+
+*Static error at most 1 % at 45 degrees over the test-mode range on ss.* It reads -1.50 %
+at 707 nA and -1.94 % at 1 uA, all of it in the core and its copy: moderate inversion
+(about -1 %), MC's drain, which cannot come below one PMOS VSG while VBCD rests on VSS
+(-0.55 %), and the half of the copy term that the cascoded M0 leaves. Attempts: the
+cascoded M0 (+0.36 %), the stretch row's loop sizes W/L 12 and 15 (above, both fail the
+30 nA row on ff or move it close to its limit), and the core at 1.78 times the area (1.87 %
+from 100 nA to 1 uA at ss with that core as a schematic, against 1.98 % with the drawn
+core, and -1.42 % at 707 nA and 45 degrees against -1.50 %).
+
+*4 % at 30 nA on every corner.* ff, 85 C reads 5.92 %. The loop diodes sit at 3.3 UT of VSD
+at 21 nA there and their reverse current sets it. The attempts are those of the stretch
+row (W/L 12 and 15 raise it to 7.2 and 9.0 %), and W/L 1 in the pin mirror, which took it
+from 6.14 to 5.92 %.
+
+*Settling within 10 us.* ff, 85 C reads 14.65 us. The return line at 71 nA a channel
+sets it. Attempts: a 3:1 return ratio (13.97 us), a 100u/10u return (10.95 us, with the
+window margins above), and the return cascode at 20u/0.5u rather than 80u/1u (13.91 against
+14.97 us).
+
+Turning inputs near 12 degrees
+------------------------------
+
+With the inputs turning from 0 to 90 degrees at 300 nA, Iout dips by 0.56 % near 9 degrees
+and peaks by 0.98 % near 13 degrees (typical corner, dynamic bench). The dip is the return
+gate line of channel 2. At rest IN2 carries only the 1 nA that the channel network draws,
+so the line (about 3.7 pF of gate) sits at 0.28 V with a time constant near 130 us and has
+to climb to 0.40 V. At 9 degrees the pin copy carries 44 nA while the return's output
+carries 6 nA. The peak follows when the return catches up: Q2 falls from its idle 0.95 V
+at up to 35 mV/us, MC2's gate capacitance to its own N0 well draws up to 16 nA from N0,
+and M0 and its copies rise by about 2 % for a few microseconds. The extracted core adds
+29 fF of Q2 to N0 wiring (peak 0.98 % against 0.70 % on the schematic).
+
+We found no cheap mend. A standing current into the return diode, cancelled at Q, makes the
+return faster, so Q2 falls faster and the peak grows (1.10 to 1.46 % for 2 to 20 nA).
+An uncancelled current at Q raises the static error near the axes (0.83 to 4.38 % along
+the turn), and a capacitor from Q to VDD trades the peak for a deeper dip. The datasheet
+gives the dynamic error against turning rate instead, and notes that it assumes about
+1 nA of idle current in the channel.
+
+Benches
+-------
+
+* ngspice's ``continue`` inside an ``if`` in a nested ``foreach`` left both loops of the
+  magnitude bench after the first 1.2 uA point, so the points above 1 uA are now counted
+  by an ``if`` around the specified amplitudes.
+* The dynamic bench first interpolated the static error from a DC sweep that ended one
+  step short of the transient, which read 0 there and gave a false -1.89 % at 1 uA and
+  30k rpm. The sweep now runs one step past the end. A 2 degree grid that missed the axis
+  made the figure through an axis jagged by 0.09 %, so the grid is every whole degree.
+  A largest step of a thousandth of the turn holds the peak within 0.005 % of one ten
+  times finer.
+* The model's output parser took only tags of letters and underscores, so the new tag
+  loop_m0 was refused as missing. Tags may now hold digits after the first letter.
+* In the scratch budget runs, the window bench's second operating point failed to converge
+  on one sample out of 20 at tt, code 0, with only the core's mismatch on (and with only
+  the DAC's on, with the new cells). The 20 sign-off seeds, and 40 at tt, code 0, all
+  converge.
