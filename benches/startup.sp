@@ -37,9 +37,11 @@ let iout = i(vmeasout)
 let last = length(iout) - 1
 let magnitude = sqrt(i(vmeas1)[last]^2 + i(vmeas2)[last]^2)
 let final_err_pct = 100*abs(iout[last]/magnitude - 1)
+* Iout's largest value over the whole run, ramp included, above its final value
+let peak_pct = 100*(vecmax(iout)/iout[last] - 1)
 let bias_end = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 let bias_dev_pct = 100*abs(bias_end[last]/$bias_running - 1)
-print final_err_pct bias_dev_pct
+print final_err_pct bias_dev_pct peak_pct
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt iout

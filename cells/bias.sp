@@ -37,6 +37,14 @@ XMSU DET VSS VDD VDD sg13_lv_pmos w=0.15u l=80u
 XMSD DET VBL VSS VSS sg13_lv_nmos w=9u l=2u
 XMSI VDD DET REF VSS sg13_lv_nmos w=1u l=1u
 
+* cascode lines held low until the loop runs
+* VBCP and VBCI start near VDD and one unit slews them down, so for several us M0's and the
+* pin diode's cascodes are off and their diodes open, and Iout ran up to four times its
+* value. While DET is high these pull the lines to VSS, which turns every cascode fully on
+* and leaves plain diodes.
+XMSP VBCP DET VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMSC VBCI DET VSS VSS sg13_hv_nmos w=1u l=0.5u
+
 * hv unit line
 * A VBP copy into a thick-oxide diode, so the lines built on VBN leak nothing at VGS = 0
 * on the fast, hot corner.
