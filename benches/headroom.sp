@@ -16,6 +16,10 @@ i2 ch2 0 dc 0
 * extracted core's devices are renumbered.
 * Left out by design: bias, test DAC and comparator devices (off switches, logic and the
 * held comparator node sit at VDS = 0 in normal mode) and the analog pad.
+* The cascodes in the diode legs (XMC0, XMPCD, XMNC) are judged too. They leave saturation
+* on purpose wherever their diode's own drain would lie above the copy's (low current, and
+* Q above the return diode on the typical and fast corners), and the diode is then a plain
+* one, so this figure means "every device saturated" only on the slow, cold corner.
 .control
 * no transient fallback for a failed operating point, so such a point stops the run
 optran 1 1 1 0 10u 0
