@@ -297,3 +297,179 @@ runs named there.
        asynchronously with RST_N through the reset synchroniser.
      - logic bench cases "three clocks after EN2 fell with DONE" and "EN2 fell in the
        last high check"; reset test with X inputs
+
+Review of the built specification
+---------------------------------
+
+R22 to R29 come from a reading of the built specification and of the plan extended
+beyond it (margins, three-input channel, power-down, views). The last column names the
+run that covers each. Figures are from the sign-off run recorded in the README, with the
+extracted core, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R22
+     - The window rows judged only tt at code 0 (0.03 %), and mean less three sigma was
+       negative at ss code 3 low (-0.70 %), ss code 0 high (-0.12 %) and ff code 0 high
+       (-0.05 %).
+     - serious
+     - The window bench takes the code, and both rows run 20 samples at tt, ss and ff for
+       codes 0 and 3. The signal path's drain levels were designed out and the DAC cells
+       lengthened. The least margins are now 0.53 % (ss, code 0, high) and 0.96 % (ss,
+       code 3, low). The 1 % target is not reached and stands in ``signoff/pending``.
+     - window_low_margin and window_high_margin at every corner and code (met)
+   * - R23
+     - The three-input test cannot pass with EN1 to EN3 high, and the reference is enabled
+       by EN1 and EN2 alone.
+     - blocker
+     - Not built yet: this revision has two channels and no EN3. The steer lines and the
+       reference rule go in with the three-input channel.
+     - none yet (three-input mode not built)
+   * - R24
+     - A follower from the return diode's drain to its gate line rings at 1.4 uA a
+       channel.
+     - serious
+     - No follower was added. The return diode drains through a cascode (XMNC on VBCR)
+       with the diode connection taken above it, so the gate line stays the one slow node.
+       The settling bench steps from 100 nA to 1.4 uA and back at 45 degrees.
+     - stability row over all four steps of the settling bench, every corner (largest
+       overshoot 1.7e-5 %)
+   * - R25
+     - The window target does not close with the static target and the DAC alone.
+     - serious
+     - The sigma is budgeted term by term, on transistors (scratch runs with mismatch
+       switched per group) and in the model bench from the kit's constants. At ss, code 0,
+       the model gives 1.12 % and 1.02 % for the low and high margins against 1.15 % and
+       1.05 % from 20 samples. The static error at 45 degrees on ss reads -1.50 % at
+       707 nA, so the 1 % target stays open with the window target.
+     - model bench (window_budget lines), window rows, ``doc/design_notes.rst``
+   * - R26
+     - Releasing PD at 100 nA would take longer than the start-up limit.
+     - serious
+     - Not built yet: this revision has no power-down. The wake-up row comes with PD.
+     - none yet (power-down not built)
+   * - R27
+     - In power-down the start-up would defeat the park.
+     - serious
+     - Not built yet, for the same reason.
+     - none yet (power-down not built)
+   * - R28
+     - make demo printed iout_na in amperes.
+     - minor
+     - The function bench prints nanoamperes under iout_na.
+     - make demo
+   * - R29
+     - A dip and a peak of about 1 % near 12 degrees with turning inputs were not traced,
+       and the error from 1 to 1.4 uA was not stated.
+     - minor
+     - Traced in the design notes: the dip is channel 2's return line charging from its
+       1 nA idle level, the peak is Q2 falling into N0 through MC2's gate capacitance. No
+       cheap mend was found. The dynamic bench gives the peak dynamic error against turning
+       rate at 100 nA, 300 nA and 1 uA, from rest and through an axis, and the magnitude
+       bench prints err_1u4_pct.
+     - make dynamic (``doc/dynamic_error.png``); magnitude bench at every corner
+
+Review of the margin changes
+----------------------------
+
+The changes that closed R22 (M0 behind a cascode, the cascoded pin diode at W/L 1, the
+return diode behind a cascode on the replica line VBCR, the 0.5u/120u DAC cells) were
+reviewed by one fresh reader who saw only the specification, the plan and a page that
+states these changes. The reader built small schematic decks of their own from the
+page's sizes, with ideal PTAT units for the bias, so the figures in the failing-case
+column are theirs. The last two columns give the project's response and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - With the inputs present and VBCR, VBCI or VBCP arriving late at start-up, a
+       cascoded diode opens and Iout runs to several uA (reader's deck with a forced lag
+       of 15 to 20 us).
+     - serious
+     - On the project's bias the start-up bench showed Iout peaking at 1.32 uA (tt),
+       1.16 uA (ss) and 0.83 uA (ff) against 0.30 uA after a 10 us ramp, where the earlier
+       revision had no peak. VBCP and VBCI start near VDD and one unit slews them down. The
+       bias now pulls VBCP and VBCI to VSS while the start-up detector is high. The peak is
+       now 33 % (tt), 119 % (ss) and 172 % (ff) above the final value with a 10 us ramp,
+       and 3 to 7 % with a 1 ms ramp. Sensing VBN in the detector and holding VBCD too made
+       it worse (2.77 uA and 5.71 uA at ss). The rest stays open in ``signoff/pending``.
+     - startup bench, peak_pct at every corner (printed, no row)
+   * - D2
+     - The same with VBCI late: the pin falls towards 0 V.
+     - serious
+     - Same fix as D1.
+     - as D1
+   * - D3
+     - The window misses its 1 % target at code 0 high; M0 and MO3 are the second largest
+       term. The reader proposes four times their area in more fingers at the same L.
+     - serious (target)
+     - Not taken. More fingers at the same L raise M0's W/L to 40, which puts M0 near 2 UT
+       of VSD at 21 nA on ff and adds about 5 % at 30 nA there (row limit 8 %, now
+       5.92 %). The reader found a longer L adds 2 % of systematic error. A uniformly
+       larger core (1.78 times) lowered the sigma from 1.07 to 0.97 % but not the margin
+       and cost 0.8 us of settling (design notes).
+     - window rows; target in ``signoff/pending``
+   * - D4
+     - Both channels from idle to 100 nA settle in 18 to 27 us, and the sequencer's
+       code-0 wait has no clock period in the plan.
+     - minor
+     - The datasheet limits CLK to 100 kHz, so the eight-clock hold at code 0 is at least
+       80 us.
+     - testmode rows from reset at every corner (pass = 1)
+   * - D5
+     - With ngspice's default integration the DAC's gate line shows a false error of up to
+       5 % after test entry.
+     - serious (verification)
+     - Every bench already runs with method = gear and reltol = 1e-4, set once in the
+       configuration's spice options.
+     - testmode and window rows
+   * - D6
+     - The 98 pF DAC gate line settles within 1 % about 0.4 ms after power-up, and test
+       entry kicks it.
+     - minor
+     - The first code-0 sample comes 175 us after entry, when the test current is within
+       0.3 % at ss (testmode bench). The datasheet asks for 0.5 ms after power-up before
+       the enables rise.
+     - testmode rows; datasheet, test mode
+   * - D7
+     - Near an axis the idle channel's XMPCD and XMNC leave saturation, so "every device
+       in saturation" holds only if they are left out.
+     - minor
+     - They leave saturation on purpose where their diode's drain would lie above the
+       copy's, and the diode is then a plain one. The headroom bench keeps judging them and
+       says so. At 1.4 uA, 0, 45 and 90 degrees on ss every judged device is saturated
+       (67.3 mV). On tt and ff, and at the fast crossings, XMNC is in triode at 1.4 uA
+       (doc/crossings.rst).
+     - headroom row at ss (met); crossings
+   * - D8
+     - XMC0 in triode at 10 nA on ff draws 130 pA of gate current, +0.6 % at 10 nA and
+       +0.16 % at 30 nA.
+     - minor
+     - Accepted. The 10 nA stretch row is judged at tt (1.41 %), and 30 nA on ff reads
+       5.92 % against 8 %.
+     - magnitude rows
+   * - D9
+     - The pin sits 0.578 V below VDD at 1.4 uA on ss, not 0.52 V.
+     - minor
+     - The datasheet and README give 0.58 V.
+     - datasheet pins table
+   * - D10
+     - Settling, the 30 nA error on ff and the static error on ss miss or barely meet the
+       plan's targets.
+     - minor
+     - Recorded in ``signoff/pending`` with their attempts.
+     - ``signoff/pending``

@@ -10,27 +10,33 @@ The bench reads ``ids`` and ``gds`` from the PSP model. Each device carries abou
 213 nA (M0 and its copy 300 nA, MC1 150 nA). The second channel's devices mirror the
 first and are not listed.
 
-====================  ========  =======  =======  =======  =======  =======  =======
-                                tt                ss                ff
-device                type      VDS      VA       VDS      VA       VDS      VA
-                                (V)      (V)      (V)      (V)      (V)      (V)
-====================  ========  =======  =======  =======  =======  =======  =======
-MB1                   lv PMOS   0.292    38.3     0.374    40.6     0.190    19.0
-MA1                   lv PMOS   0.292    38.3     0.374    40.6     0.190    19.0
-M0                    lv PMOS   0.304    34.4     0.384    35.6     0.205    21.3
-MC1                   lv PMOS   0.415    66.1     0.306    38.4     0.545    88.1
-MO1                   lv PMOS   0.281    31.6     0.304    27.7     0.257    32.9
-pin diode XMPD        lv PMOS   0.352    40.1     0.426    40.7     0.261    32.6
-pin output XMPO       lv PMOS   0.356    40.5     0.366    34.4     0.349    47.2
-pin cascode XMPC      lv PMOS   0.375    19.1     0.143    4.7      0.628    39.2
-DC cascode XMCD       lv PMOS   0.482    20.2     0.390    15.7     0.571    24.1
-IOUT cascode XMCA     lv PMOS   0.726    53.4     0.507    32.2     0.955    72.5
-return diode XMND     hv NMOS   0.469    90.0     0.572    74.4     0.342    102.9
-return output XMNO    hv NMOS   0.617    100.1    0.332    57.3     0.939    145.7
-====================  ========  =======  =======  =======  =======  =======  =======
+==========================  ========  =======  =======  =======  =======  =======  =======
+                                      tt                ss                ff
+device                      type      VDS      VA       VDS      VA       VDS      VA
+                                      (V)      (V)      (V)      (V)      (V)      (V)
+==========================  ========  =======  =======  =======  =======  =======  =======
+MB1                         lv PMOS   0.292    38.3     0.374    40.5     0.190    19.0
+MA1                         lv PMOS   0.292    38.3     0.374    40.5     0.190    19.0
+M0                          lv PMOS   0.270    30.1     0.303    27.5     0.196    18.8
+MC1                         lv PMOS   0.415    66.1     0.305    38.3     0.546    88.3
+MO1                         lv PMOS   0.281    31.5     0.304    27.6     0.258    33.0
+pin diode XMPD              lv PMOS   0.321    38.0     0.331    33.6     0.280    36.1
+pin output XMPO             lv PMOS   0.330    39.2     0.332    33.7     0.332    45.6
+pin diode cascode XMPCD     lv PMOS   0.063    0.2      0.124    1.3      0.018    0.021
+pin cascode XMPC            lv PMOS   0.401    4.0      0.176    1.9      0.646    5.8
+DC cascode XMCD             lv PMOS   0.482    20.2     0.390    15.7     0.570    24.1
+M0 cascode XMC0             lv PMOS   0.034    0.067    0.082    1.0      0.009    0.010
+IOUT cascode XMCA           lv PMOS   0.726    53.3     0.507    32.1     0.955    72.5
+return diode XMND           hv NMOS   0.464    89.6     0.275    51.4     0.342    102.9
+return cascode XMNC         hv NMOS   0.005    0.006    0.297    1.5      0.000    0.000
+return output XMNO          hv NMOS   0.617    100.1    0.331    57.1     0.939    145.8
+==========================  ========  =======  =======  =======  =======  =======  =======
 
 The thick-oxide return reaches 57 to 146 V, so a plain return at Q costs under 1 % across
 the corners, where the lv NMOS of the first cut had about 1 V. The lv PMOS loop devices
 and copies sit between 19 and 41 V at L = 4.5 um, which is why MC's drain is cascoded and
-the copies' drains are held near M0's level. The pin cascode's low figure on the slow,
-cold corner (4.7 V) costs little, because the cascode only holds the pin mirror's drain.
+M0 drains through a cascode equal to the copies' own. The pin cascode's low figure on the slow,
+cold corner (1.9 V) costs little, because the cascode only holds the pin mirror's drain.
+The cascodes in the diode legs (XMPCD, XMC0, XMNC) read near zero wherever they sit in
+triode at this current, which is their intended state there: the diode above them is
+then a plain one.
