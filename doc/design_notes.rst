@@ -389,11 +389,39 @@ sets it. Attempts: a 3:1 return ratio (13.97 us), a 100u/10u return (10.95 us, w
 window margins above), and the return cascode at 20u/0.5u rather than 80u/1u (13.91 against
 14.97 us).
 
+Start-up with cascoded diodes
+-----------------------------
+
+A fresh reader of the changes (review finding D1) forced the cascode lines to arrive late
+and saw Iout run to several uA. On the project's own bias the start-up bench then showed
+Iout peaking at 1.32 uA (tt), 1.16 uA (ss) and 0.83 uA (ff) against 0.30 uA after a 10 us
+supply ramp, where the revision before the cascoded diodes had no peak (0.30 uA at tt
+and ss, same bench). The bench now prints peak_pct, Iout's largest value over the run
+against its final value. VBCP and VBCI start near VDD and one PTAT unit slews them down
+through the gate capacitance of the cascodes, so for several microseconds M0's and the pin
+diode's cascodes are off, N0 and the pin fall, and the copies run high when the lines
+arrive. We made three attempts.
+
+1. Hold VBCP and VBCI at VSS through small hv NMOS devices while the start-up detector
+   DET is high, so every cascode is fully on and each cascoded diode a plain one: the
+   peak fell to 33 % (tt) and 119 % (ss) and stayed at 172 % (ff). This is in the design.
+   On ss the rest comes later, when VBCD, made from VBN, comes down and MC suddenly
+   conducts. On ff it comes during the ramp, while VBCP and VBCI sit close to VDD on a
+   weak unit current.
+2. The detector's pull-down XMSD driven from VBN rather than VBL, so that DET holds the
+   lines until VBN is up: 2.77 uA at ss.
+3. VBCD held at VSS with VBCP and VBCI: 5.71 uA at ss.
+
+With a 1 ms ramp the peak is 3 to 7 %. No row judges the peak, and the start-up rows are
+met. The remaining peak stands in ``signoff/pending``.
+
 Turning inputs near 12 degrees
 ------------------------------
 
-With the inputs turning from 0 to 90 degrees at 300 nA, Iout dips by 0.56 % near 9 degrees
-and peaks by 0.98 % near 13 degrees (typical corner, dynamic bench). The dip is the return
+With the inputs turning from 0 to 90 degrees in 180 us at 300 nA, Iout dips by 0.57 % and
+peaks by 0.95 % against its static value (typical corner, dynamic bench on this revision;
+-0.44 and +1.16 % on ss, -0.76 and +0.31 % on ff). We traced it on the revision before
+the drain-level changes, where it read -0.56 % near 9 degrees and +0.98 % near 13. The dip is the return
 gate line of channel 2. At rest IN2 carries only the 1 nA that the channel network draws,
 so the line (about 3.7 pF of gate) sits at 0.28 V with a time constant near 130 us and has
 to climb to 0.40 V. At 9 degrees the pin copy carries 44 nA while the return's output
