@@ -17,12 +17,16 @@ the whole path at four codes without an analog tester.
      ▲    ▲                     to VSS                            [comparator]── CMP ──► sequencer
      └─┬──┘ test currents (EN1, EN2)   IREF (sunk, 1.35 or 1.48 × Itest) ┘             │
      [testdac] ◄── D0, D1, SEL_HI ◄──────────────────────────────────────────────────┘
-     [bias] ── VBN, VBP, VBCP, VBCD, VBCI
+     [bias] ── VBN, VBP, VBCP, VBCD, VBCI, VBCR
 
-Each channel is copied at its pin by a long-channel PMOS mirror with a cascoded output
+Each channel is copied at its pin by a long-channel PMOS mirror cascoded on both sides
 and returned into Qi by a thick-oxide NMOS mirror. Iout comes from three PMOS copies of
-M0, each behind a PMOS cascode. The bias is a weak-inversion beta multiplier with a kit
-rppd resistor. Every NMOS that carries signal or test current, or must stay off in normal
+M0, each behind a PMOS cascode. Every diode that a copy follows (the pin diode, the
+return diode and M0) drains through a cascode of its own, with the diode connection
+taken above it, so that the diode's drain sits at its copy's level wherever the supply
+allows and the diode is a plain one elsewhere. The return diode's cascode takes its gate
+from VBCR, a replica of the loop node Q in the bias. The bias is a weak-inversion beta
+multiplier with a kit rppd resistor. Every NMOS that carries signal or test current, or must stay off in normal
 mode, is a thick-oxide sg13_hv_nmos, so nothing leaks into the inputs on the fast, hot
 corner.
 
@@ -42,8 +46,8 @@ Pins
    * - IN1, IN2
      - current sink
      - channel currents, 0 to 1.4 uA each. The pin sits one PMOS VSG below VDD, up to
-       about 0.52 V below it at 1.4 uA on the slow, cold corner, so the encoder's current
-       sink must work with its output at that level.
+       0.58 V below it at 1.4 uA on the slow, cold corner, so the encoder's current sink
+       must work with its output at that level.
    * - IOUT
      - current source
      - magnitude to the chip, compliance 0 to VDD - 0.35 V at 1.4 uA. The benches load it
@@ -91,20 +95,26 @@ Operating conditions
      - up to 100 kHz
      - 100 kHz in the testmode bench
    * - supply current
-     - 6.9 uA at 1 uA of amplitude, typical
+     - 7.4 uA at 1 uA of amplitude, typical
      - input currents excluded
+   * - power-up to the first test
+     - at least 0.5 ms
+     - the test DAC's gate line (about 98 pF) is within 1 % of a cell's current 417 us
+       after the start of a 10 us supply ramp on the slow, cold corner (329 us tt, 266 us
+       ff, dac_powerup bench with the extracted core)
 
 Performance
 -----------
 
 Every figure below comes from one run of ``signoff run signoff/ditvecmag.toml`` on this
-revision, which ended in SIGNOFF PASS (3 min 51 s on an 8-core machine). The CI run on a
-clean clone, recorded in the README, gave the same figures to the digits shown. Analog figures come from the whole circuit in ngspice with
-the drawn core extracted (capacitance only, from Magic) and the other blocks as
-schematics with estimated wire loads; the table marks them "extracted core". Model
-figures come from the Python model, and logic figures from Icarus and the kit's stock
-OpenROAD flow. Corners are tt, 27 C, 1.2 V; ss, -20 C, 1.08 V; ff, 85 C, 1.32 V. Rows
-marked "own" are the project's rows, not the specification's.
+revision, which ended in SIGNOFF PASS (4 min 51 s on an 8-core machine), unless its row
+says otherwise. Analog figures come from the whole circuit in ngspice with the drawn core
+extracted (capacitance only, from Magic) and the other blocks as schematics with
+estimated wire loads; the table marks them "extracted core". Model figures come from the
+Python model, and logic figures from Icarus and the kit's stock OpenROAD flow. Corners are
+tt, 27 C, 1.2 V; ss, -20 C, 1.08 V; ff, 85 C, 1.32 V. Rows marked "own" are the project's
+rows, not the specification's, and rows marked "printed" are figures that a bench prints
+and no row judges.
 
 .. list-table::
    :header-rows: 1
@@ -118,81 +128,93 @@ marked "own" are the project's rows, not the specification's.
      - source
    * - magnitude error, 100 nA to 1 uA, 0 to 90 degrees (error_range)
      - at most 4 %
-     - 1.93 %
-     - 3.64 %
-     - 1.98 %
+     - 1.28 %
+     - 1.99 %
+     - 1.88 %
      - extracted core
    * - magnitude error at 30 nA (error_30n)
      - at most 8 %
-     - 0.85 %
-     - 0.15 %
-     - 5.98 %
+     - 0.82 %
+     - 0.30 %
+     - 5.92 %
      - extracted core
    * - magnitude error, 100 nA to 1 uA, stretch (error_range_stretch)
      - at most 1.5 %, tt
-     - 1.93 %
-     -
-     -
-     - extracted core, unmet, gates nothing
+     - 1.28 %
+     - 
+     - 
+     - extracted core, gates nothing
    * - magnitude error at 10 nA, stretch (error_10n_stretch)
      - at most 8 %, tt
-     - 1.34 %
-     -
-     -
+     - 1.41 %
+     - 
+     - 
+     - extracted core, gates nothing
+   * - magnitude error, 1 to 1.4 uA (printed, no row)
+     - none
+     - 1.71 %
+     - 2.52 %
+     - 0.70 %
      - extracted core
    * - mismatch sigma, 45 degrees, 300 nA, 20 samples (mismatch_sigma)
      - at most 3 %
-     - 0.89 %
-     -
-     -
-     - extracted core; the model gives 0.83 %
+     - 0.87 %
+     - 
+     - 
+     - extracted core; the model gives 0.80 %
    * - settling to 1 % after 1 uA to 100 nA (settling)
      - at most 20 us
-     - 11.2 us
-     - 9.5 us
-     - 13.8 us
+     - 12.0 us
+     - 10.1 us
+     - 14.7 us
      - extracted core
-   * - overshoot after the steps (stability)
+   * - overshoot after the steps between 100 nA, 1 uA and 1.4 uA (stability)
      - at most 10 %
-     - 0.00001 %
-     - 0.00001 %
+     - 0.00002 %
+     - 0.00002 %
      - 0.00002 %
      - extracted core
    * - start-up after a 10 us supply ramp (startup, 0 us after a 1 ms ramp)
      - at most 50 us
-     - 16.2 us
-     - 24.3 us
-     - 5.4 us
+     - 8.6 us
+     - 15.6 us
+     - 5.1 us
+     - extracted core
+   * - Iout peak during a 10 us supply ramp, above its final value (printed, no row)
+     - none
+     - 33 %
+     - 119 %
+     - 172 %
      - extracted core
    * - Iout change over 1.08 to 1.32 V (supply_rejection)
      - at most 2 %
-     - 0.38 %
-     - 0.52 %
+     - 0.30 %
+     - 0.17 %
      - 0.32 %
      - extracted core
    * - supply current at 1 uA (supply_current)
      - at most 20 uA, tt
-     - 6.93 uA
-     -
-     -
+     - 7.35 uA
+     - 
+     - 
      - extracted core
    * - least saturation margin at 1.4 uA (headroom)
      - at least 0 mV, ss
-     -
-     - 37.6 mV
-     -
+     - 
+     - 67.3 mV
+     - 
      - extracted core
    * - whole circuit, inputs turning at 300 nA (function_typical, function)
      - at most 4 %
-     - 0.91 %
-     - 1.63 %
-     - 1.37 %
+     - 1.00 %
+     - 0.83 %
+     - 1.31 %
      - extracted core
    * - test-mode error, worst of four codes (test_mode_error)
      - at most 5 %
-     - 1.76 %
-     - 2.66 %
-     - 1.90 %
+     - 1.17 %
+     - 1.36 %
+     - 1.77 %
      - extracted core, sequencer in d_cosim
    * - pass bit after four codes (test_mode_pass)
      - at least 1
@@ -202,64 +224,67 @@ marked "own" are the project's rows, not the specification's.
      - extracted core, sequencer in d_cosim
    * - model against transistors, 45 degrees, 30 nA to 1 uA (model_agreement)
      - at most 0.5 % of 1 uA, tt
-     - 0.048 %
-     - (0.023 %)
-     - (0.112 %)
-     - model against the extracted core; ss and ff from ``make surface``, not judged
+     - 0.067 %
+     - (0.031 %)
+     - (0.165 %)
+     - model against the extracted core; ss and ff from ``make plots``, not judged
    * - sequencer bench failures (logic_bench)
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - Icarus
    * - outputs unknown after reset (logic_reset)
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - Icarus
    * - routing violations (logic_routing)
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - stock OpenROAD flow
    * - worst slack, slow and fast corners, 5 % derate (logic_slack_slow, logic_slack_fast)
      - at least 0 ns
      - 0.355 ns slow, 0.118 ns fast
-     -
-     -
+     - 
+     - 
      - stock OpenROAD flow, 10 MHz clock
    * - own: Iout error at the end of start-up (startup_final_error)
      - at most 4 %
-     - 0.30 %
-     - 1.42 %
-     - 0.81 %
+     - 0.25 %
+     - 0.68 %
+     - 0.70 %
      - extracted core
    * - own: bias current at the end of start-up (startup_bias)
      - at most 3 %
-     - 0.00002 %
+     - 0.00004 %
      - 0.0009 %
      - 0.0003 %
      - extracted core
-   * - own: code 0 low margin, mean less 3 sigma, 20 samples (window_low_margin)
-     - at least 0 %, tt
-     - 2.33 %
-     -
-     -
-     - extracted core
-   * - own: code 0 high margin, mean less 3 sigma, 20 samples (window_high_margin)
-     - at least 0 %, tt
-     - 0.03 %
-     -
-     -
-     - extracted core
+   * - own: window low margin, codes 0 and 3, mean less 3 sigma, 20 samples (window_low_margin)
+     - at least 0 %
+     - 1.63 %
+     - 0.96 %
+     - 2.57 %
+     - extracted core; least of both codes, see Test mode
+   * - own: window high margin, codes 0 and 3, mean less 3 sigma, 20 samples (window_high_margin)
+     - at least 0 %
+     - 0.87 %
+     - 0.53 %
+     - 0.71 %
+     - extracted core; least of both codes, see Test mode
 
-The tightest figures are the error at 1 uA on the slow, cold corner (3.64 % against 4 %),
-the high window margin at the typical corner (0.03 % above zero) and the error at 30 nA
-on the fast, hot corner (5.98 % against 8 %). The architecture's own static budget of 2 %
-is not reached on the slow, cold corner, and the 1.5 % stretch row is not reached at the
-typical one. Both stand in ``signoff/pending`` with their reasons.
+The design also holds targets of its own that are tighter than the rows. Static error is
+within 2 % from 100 nA to 1 uA at every corner (1.99 % on ss is the closest). The following
+targets are not reached and stand in ``signoff/pending`` with their attempts: the window
+margins at 1 % at every corner and code (least 0.53 %), the error at 45 degrees within 1 %
+over the test-mode range on ss (-1.50 % at 707 nA, -1.94 % at 1 uA), 4 % at 30 nA on ff
+(5.92 %), settling within 10 us (14.7 us on ff), and a start-up without the Iout peak
+above. Above 1 uA the error keeps falling on the slow, cold corner as the loop goes
+further into moderate inversion, to -2.5 % at 1.4 uA.
 
 Curves
 ------
@@ -273,21 +298,39 @@ have the extracted core, and the lines are the model.
 Error against amplitude at 0 and 45 degrees on the three corners (magnitude and model
 benches). Below 100 nA the error rises on the fast, hot corner, where the loop diodes at
 21 nA have only 3.3 UT of VSD and their reverse current adds to the output. Above
-300 nA it falls on every corner, as the loop enters moderate inversion and the copies of
-M0 see less drain voltage than M0. The dashed lines mark the 4 % limit from 100 nA to
-1 uA.
+300 nA it falls on every corner, as the loop enters moderate inversion, MC's drain sits
+lower than its gate and M0 and its copies see less drain voltage than the loop's diodes.
+The points run to 1.4 uA, the top of the input range. The dashed lines mark the 4 % limit
+from 100 nA to 1 uA.
 
 .. image:: rotation.png
 
 Iout against angle at 300 nA at the typical corner, with the inputs turning from 0 to 90
-degrees in 180 us (function bench). The bump of about 1 % near 12 degrees shows only
-while the inputs move and is not in the static points. We have not traced it further.
+degrees in 180 us (function bench). The dip and the bump near 12 degrees show only while
+the inputs move. When IN2 climbs from its idle 1 nA, channel 2's return line (about
+3.7 pF of gate) lags the pin copy and Iout dips. Once it catches up, Q2 falls quickly from
+its idle level and couples into N0 through MC2's gate capacitance, so M0 and its copies
+run briefly high. The design notes trace it, with the mends we tried.
+
+.. image:: dynamic_error.png
+
+Peak dynamic error against turning rate at 100 nA, 300 nA and 1 uA on the three corners
+(``make dynamic``, dynamic bench): Iout's error while turning less its static error at the
+same angle. "From rest" starts on the 0 degree axis with channel 2 idle and turns to 90
+degrees; "through an axis" turns from 45 to -45 degrees, so channel 2 falls to zero and
+rises again, as an encoder turning steadily delivers it. At 83k rpm (the function bench's
+rate) and 300 nA the peak is 0.95 % at tt, 1.16 % at ss and 0.76 % at ff from rest, and
+0.13 to 0.59 % through an axis. At 1k rpm it stays below 0.09 % everywhere. The curve
+assumes the channel network's 1 nA of idle current: with less, the return line starts
+lower and the error from rest grows.
 
 .. image:: settling.png
 
-Iout after steps between 1 uA and 100 nA at 45 degrees on the three corners (settling
-bench). The slowest settling, 13.8 us to 1 %, is the fall to 100 nA on the fast, hot
-corner, where the return line's gate capacitance sets the slowest pole.
+Iout after amplitude steps at 45 degrees from 1 uA to 100 nA, up to 1.4 uA, down to
+100 nA and back to 1 uA, on the three corners (settling bench). The slowest settling,
+14.7 us to 1 %, is the fall to 100 nA on the fast, hot corner, where the return line's
+gate capacitance sets the slowest pole. The falls from 1.4 uA take 0.1 us longer than
+those from 1 uA, the rises 2 to 3 us, and no step overshoots.
 
 .. image:: mismatch.png
 
@@ -298,9 +341,10 @@ corner (mismatch bench), with the model's sigma drawn about the samples' mean.
 
 The drawn core, 122 x 61 um (7442 um2), from ``make layout-png``. MB1, MB2, M0 and the
 three copies share one well in a common-centroid order, MC1 and MC2 share the N0 well,
-and each row ends in a dummy. ``signoff run signoff/tlcore.toml`` passes the kit's DRC,
-LVS against ``cells/tlcore.sp`` and extraction, and holds the core alone to 5 % (4.66 %,
-extracted, worst at ff).
+and each row ends in a dummy. M0's drain leaves the core as DM0, beside N0, for its
+cascode in the output mirror. ``signoff run signoff/tlcore.toml`` passes the kit's DRC,
+LVS against ``cells/tlcore.sp`` and extraction, and holds the core alone to 5 % (0.96,
+1.71 and 4.66 % at tt, ss and ff, extracted, with M0 as a plain diode in that bench).
 
 Model
 -----
@@ -311,18 +355,22 @@ the sign-off gives it and takes every parameter from block simulations at that c
 
 * n and the specific current of the loop device from its own gm/ID, and VT0 from its
   diode curve (charge-based model, IC = q² + q);
-* the drain levels of the output mirror (DC, O1) and of the input mirror (pin, cascode
-  drain, return diode) from the blocks with the bias;
-* the Early voltage of the pin copy, the return, MC and the copies of M0 at their real
+* the drain levels of the output mirror (DC, O1, M0's drain DM0 under its cascode) and of
+  the input mirror (pin, the copy's and the diode's drains, return diode and its drain)
+  from the blocks with the bias;
+* the Early voltage of the pin copy, the return, MC, M0 and its copies at their real
   bias, as the secant between each device's own drain voltage and its diode's;
+* the test DAC's cell counts and one cell's gm/ID in test mode at codes 0 and 3;
 * the test DAC's leakage into the pins and the output's leakage at zero input;
 * threshold and current-factor mismatch from the kit's mismatch model for the drawn
   sizes.
 
 It solves the loop VSG(MB) + VSG(MA) = VSG(M0) + VSG(MC) (eq. 8.33) with the reverse
 current of each device at its own VSD/UT, and gives the mismatch sigma from eq. 8.37 with
-M0 in both loops. The same bench runs the transistors at 45 degrees and prints gap_pct,
-the largest difference over 30 nA to 1 uA in percent of 1 uA.
+M0 in both loops, term by term, for Iout at 300 nA and for both window margins at codes 0
+and 3 (the test window's budget below). The same bench runs the transistors at 45
+degrees and prints gap_pct, the largest difference over 30 nA to 1 uA in percent of
+1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -349,27 +397,27 @@ the largest difference over 30 nA to 1 uA in percent of 1 uA.
      - 0.5 %
      - 1.6 %
    * - gap to the transistors, 30 nA to 1 uA, of 1 uA
-     - 0.048 %
-     - 0.023 %
-     - 0.112 %
+     - 0.067 %
+     - 0.031 %
+     - 0.165 %
    * - sigma at 300 nA and 45 degrees
-     - 0.83 %
-     - 0.96 %
-     - 0.70 %
+     - 0.80 %
+     - 0.94 %
+     - 0.68 %
    * - test DAC leakage into a pin, DAC off
      - 1.1 pA
      - 0.7 pA
      - 39 pA
 
 The tt column is from the sign-off run above, and the ss and ff columns from the model
-bench at those corners in ``make surface``, which also writes the model's whole error
-surface over 0 to 90 degrees and 10 nA to 1.4 uA to ``error_surface.txt``.
+bench at those corners in ``make plots`` (its surface step), which also writes the model's
+whole error surface over 0 to 90 degrees and 10 nA to 1.4 uA to ``error_surface.txt``.
 
 Loop devices at the extremes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Inversion coefficient IC and VSD/UT of the loop devices at 45 degrees, from the model at
-each corner (``make surface`` runs). MB and MA carry A/√2, M0 and MO1 carry Iout and MC
+each corner (``make plots`` runs). MB and MA carry A/√2, M0 and MO1 carry Iout and MC
 half of it.
 
 .. list-table::
@@ -394,26 +442,27 @@ half of it.
      - 0.36
      - 8.4
      - 0.51
-     - 8.9
+     - 6.2
      - 13.5
      - 6.4
    * - ss, -20 C, 30 nA
      - 0.013
      - 14.3
      - 0.019
-     - 14.7
+     - 14.5
      - 19.7
      - 16.7
    * - ss, -20 C, 1.4 uA
      - 0.62
      - 19.4
-     - 0.86
-     - 20.0
+     - 0.85
+     - 11.9
      - 9.7
      - 12.0
 
 The diodes at 30 nA on the fast, hot corner sit at 3.3 UT, where exp(-VSD/UT) is 3.8 %,
-so their reverse current raises the output there. At 1.4 uA on the slow, cold corner the loop
+so their reverse current raises the output there. M0 sits at its copies' VSD at 1.4 uA
+and is a plain diode at 30 nA, where its cascode runs out of room. At 1.4 uA on the slow, cold corner the loop
 reaches IC 0.6 to 0.9, in moderate inversion. The specification asks for weak inversion
 up to 1.4 uA, which would need a W/L that leaves the diodes near 1.5 UT at 21 nA on the
 fast, hot corner. W/L = 10 trades the two ends so that every error row is met, and the
@@ -423,10 +472,9 @@ Early voltages
 ^^^^^^^^^^^^^^
 
 VA = ID/gds of every loop and mirror device at its own bias, 300 nA at 45 degrees, from
-the early bench (``make early``, extracted core read through its replicas). That run was
-made on the revision before this one, and the circuit has changed since only in its
-comments. The full
-table with each device's VDS is in ``early_voltages.rst``.
+the early bench (``make early`` on this revision, extracted core read through its
+replicas). The full table with each device's VDS, the cascodes included, is in
+``early_voltages.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -438,28 +486,28 @@ table with each device's VDS is in ``early_voltages.rst``.
      - ff
    * - MB1, MA1 (loop diodes)
      - 38.3 V
-     - 40.6 V
+     - 40.5 V
      - 19.0 V
-   * - M0
-     - 34.4 V
-     - 35.6 V
-     - 21.3 V
+   * - M0 (under its cascode)
+     - 30.1 V
+     - 27.5 V
+     - 18.8 V
    * - MC1
      - 66.1 V
-     - 38.4 V
-     - 88.1 V
+     - 38.3 V
+     - 88.3 V
    * - MO1 (copy of M0)
-     - 31.6 V
-     - 27.7 V
-     - 32.9 V
+     - 31.5 V
+     - 27.6 V
+     - 33.0 V
    * - pin diode XMPD, pin output XMPO
-     - 40.1 V, 40.5 V
-     - 40.7 V, 34.4 V
-     - 32.6 V, 47.2 V
+     - 38.0 V, 39.2 V
+     - 33.6 V, 33.7 V
+     - 36.1 V, 45.6 V
    * - return diode XMND, return output XMNO (hv)
-     - 90.0 V, 100.1 V
-     - 74.4 V, 57.3 V
-     - 102.9 V, 145.7 V
+     - 89.6 V, 100.1 V
+     - 51.4 V, 57.1 V
+     - 102.9 V, 145.8 V
 
 Test mode
 ---------
@@ -494,3 +542,119 @@ with PASS, the AND of the eight results.
 
 The sequencer is 145 cells and 2511 um2 after the stock flow (slow and fast corners,
 5 % derate, 10 MHz clock), with no routing violation.
+
+A test must start at least 0.5 ms after power-up, while the DAC's gate line settles (see
+Operating conditions). At 100 kHz the eight clocks at code 0 give both channels 80 us to
+come up from idle, against 18 to 27 us that a schematic deck of the design review needed
+to settle within 1 % (finding D4), so CLK must stay at or below 100 kHz.
+
+Window margins
+^^^^^^^^^^^^^^
+
+The margins are ICMP/IREF - 1 on the low reference and 1 - ICMP/IREF on the high one, in
+test mode with the code held (window bench). Without mismatch and without the signal
+path's own error they are +4.9 % and +4.3 %. The table gives mean less three sigma of 20
+fixed-seed samples, with sigma in brackets, from the sign-off run above (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - code 0, low
+     - code 0, high
+     - code 3, low
+     - code 3, high
+   * - tt
+     - 2.99 % (0.96 %)
+     - 0.87 % (0.87 %)
+     - 1.63 % (0.69 %)
+     - 3.58 % (0.63 %)
+   * - ss, -20 C, 1.08 V
+     - 2.19 % (1.15 %)
+     - 0.53 % (1.05 %)
+     - 0.96 % (0.84 %)
+     - 3.35 % (0.77 %)
+   * - ff, 85 C, 1.32 V
+     - 4.18 % (0.79 %)
+     - 0.71 % (0.72 %)
+     - 2.57 % (0.56 %)
+     - 3.43 % (0.51 %)
+
+Every entry is above the rows' 0 %, and none reaches the design's own 1 % target. At code
+0 the high margin's mean is 2.9 to 3.7 %, because the idle channels' 1 GOhm networks add
+about 1 % to what the signal path sees and the path reads slightly high at 70 to 142 nA
+a channel; at code 3 on ss the low margin's mean is 3.5 %, with the path at -1.5 %.
+
+Sigma budget
+^^^^^^^^^^^^
+
+The sigma of both margins splits into the groups below at ss, -20 C, 1.08 V, where it is
+largest. The transistor column comes from scratch runs of the window bench with the
+mismatch of one group switched on at a time (20 samples each), made while the DAC cells
+were designed, when the pin pair was still at W/L 2; the one-instance groups read 10 to
+15 % low in 20 samples. The model column is the model bench on this revision, from the
+kit's mismatch constants and each device's gm/ID at its current (window_budget lines).
+Each entry is low margin / high margin, in %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - group
+     - code 0, transistors
+     - code 0, model
+     - code 3, transistors
+     - code 3, model
+   * - DAC units of both channels
+     - 0.14 / 0.13
+     - 0.16 / 0.15
+     - 0.06 / 0.06
+     - 0.06 / 0.06
+   * - low reference units
+     - 0.17 / 0.14
+     - 0.20 / 0.16
+     - 0.08 / 0.06
+     - 0.07 / 0.06
+   * - cells the high reference adds
+     - 0 / 0.05
+     - 0 / 0.05
+     - 0 / 0.02
+     - 0 / 0.02
+   * - pin pairs
+     - 0.53 / 0.48
+     - 0.48 / 0.43
+     - 0.32 / 0.30
+     - 0.27 / 0.25
+   * - returns
+     - 0.76 / 0.69
+     - 0.63 / 0.57
+     - 0.63 / 0.57
+     - 0.54 / 0.50
+   * - core loops (MA, MB, MC)
+     - 0.31 / 0.29
+     - 0.37 / 0.34
+     - 0.25 / 0.23
+     - 0.31 / 0.29
+   * - M0
+     - 0.32 / 0.30
+     - 0.30 / 0.27
+     - 0.24 / 0.22
+     - 0.24 / 0.22
+   * - MO3 against M0
+     - 0.66 / 0.60
+     - 0.59 / 0.54
+     - 0.51 / 0.47
+     - 0.47 / 0.43
+   * - all together
+     - 1.26 / 1.15
+     - 1.12 / 1.02
+     - 0.87 / 0.80
+     - 0.87 / 0.79
+
+Every other group (DAC switches, gate and cascode lines, logic, the bias, the pin
+cascodes, MO1, MO2 and the comparator) reads below 0.05 %. With the pin pair at W/L 1
+the sign-off run gives 1.15 / 1.05 % at code 0 and 0.84 / 0.77 % at code 3. The returns
+and MO3 against M0 are the largest terms. Their area would cost settling (the return line
+sets it) or the 30 nA error on the fast, hot corner (a wider M0), so the design notes
+record what each attempt bought.
