@@ -146,7 +146,7 @@ limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and runs `make test`. On this revision one run on a clean clone with an empty HOME took
-4 min 31 s in all, 260 s of it up to the end of the sign-off, on the 8-core machine of
+5 min 7 s in all, 297 s of it up to the end of the sign-off, on the 8-core machine of
 the session that made it. Both configurations ended in SIGNOFF PASS, and its figures
 equal those in the table above to the digits shown.
 
