@@ -3,7 +3,7 @@
 .include ../cells/ditvecmag.sp
 
 vss vss 0 0
-xdut vdd vss in1 in2 iout iout_pad en1 en2 d0 d1 sel_hi cmp_en cmp ditvecmag
+xdut vdd vss in1 in2 iout iout_pad en1 en2 d0 d1 sel_hi cmp_en cmp pd ditvecmag
 
 * channel networks, 1 GOhm and 0.5 pF, currents measured at the pins
 vmeas1 in1 ch1 0

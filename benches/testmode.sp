@@ -11,6 +11,7 @@ vclk clk 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 vrst rst_n 0 pwl(0 0 20u 0 20.001u {vdd})
 ven1 en1 0 pwl(0 0 20u 0 20.001u {vdd})
 ven2 en2 0 pwl(0 0 20u 0 20.001u {vdd})
+vpd pd 0 0
 
 * sequencer, inputs then outputs in declaration order, D MSB first
 aadc [clk rst_n en1 en2 cmp] [clk_d rst_n_d en1_d en2_d cmp_d] to_digital

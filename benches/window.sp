@@ -13,6 +13,7 @@ vd0 d0 0 {vdd*(code - 2*floor(code/2))}
 vd1 d1 0 {vdd*floor(code/2)}
 vsel sel_hi 0 0
 vcmpen cmp_en 0 {vdd}
+vpd pd 0 0
 
 * ICMP is the drain current of its output cascode and IREF the sum over the reference's
 * output cascodes, both flowing at the comparator's input node. The comparator itself

@@ -1,6 +1,6 @@
 * ditvecmag top level
 
-.subckt ditvecmag VDD VSS IN1 IN2 IOUT IOUT_PAD EN1 EN2 D0 D1 SEL_HI CMP_EN CMP
+.subckt ditvecmag VDD VSS IN1 IN2 IOUT IOUT_PAD EN1 EN2 D0 D1 SEL_HI CMP_EN CMP PD
 
 Xbias VDD VSS VBN VBP VBCP VBCD VBCI VBCR bias
 Xin1 VDD VSS VBCI VBCR IN1 Q1 inmirror
