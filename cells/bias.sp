@@ -4,7 +4,11 @@
 * from w and ng when they are left at 0. Wire loads are estimated as about 100 to 200 um of
 * Metal1/Metal2 per net at 0.1 fF/um.
 
-.subckt bias VDD VSS VBN VBP VBCP VBCD VBCI VBCR
+.subckt bias VDD VSS PD VBN VBP VBCP VBCD VBCI VBCR PREN READY
+
+* power-down input
+XPI1 PDN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPI2 PDN PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * PMOS mirror
 * 4u/10u is the VBP unit, so XMP1 is the VBP diode and both branches carry 100 nA
@@ -15,7 +19,13 @@ XMP2 REF VBP VDD VDD sg13_lv_pmos w=4u l=10u
 * XMN1 is the 9u/10u unit. XMN2 is four unit fingers, and K = 4 keeps the
 * resistor near 430 kOhm while ln(K) stays well above the pair offset.
 XMN1 REF VBL VSS VSS sg13_lv_nmos w=9u l=10u
-XMN2 VBP VBL SRC VSS sg13_lv_nmos w=36u l=10u ng=4
+XMN2 D2 VBL SRC VSS sg13_lv_nmos w=36u l=10u ng=4
+
+* drain switch of the pair
+* Parked with VBP at VDD, XMN2 would leak 170 nA at full VDS on the fast, hot corner, so
+* its drain is cut from VBP in power-down and falls to its source.
+XMSN D2 PDN VBP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSW D2 PD VBP VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * PTAT resistor
 * 40 segments of 20.2 um at 0.5 um wide, trimmed for 100 nA at tt, 27 C, 1.2 V
@@ -30,12 +40,13 @@ XMNF VDD REF VBL VSS sg13_lv_nmos w=0.15u l=30u
 XMNK VBL VBL VSS VSS sg13_lv_nmos w=9u l=10u
 
 * start-up
-* XMSU is an always-on 70 nA pull-up. XMSD has five times the unit W/L and overrides it
+* XMSU is a 70 nA pull-up, off in power-down. XMSD has five times the unit W/L and overrides it
 * once VBL comes up. While DET is high XMSI drives REF, which starts the loop. Running,
-* XMSI sits at VGS = -0.6 V and its leakage is below 1 fA.
-XMSU DET VSS VDD VDD sg13_lv_pmos w=0.15u l=80u
+* XMSI sits at VGS = -0.6 V. Its drain is PDN rather than VDD, so in power-down it holds
+* no voltage across its channel (at full VDS it leaks 12 nA on the fast, hot corner).
+XMSU DET PD VDD VDD sg13_lv_pmos w=0.15u l=80u
 XMSD DET VBL VSS VSS sg13_lv_nmos w=9u l=2u
-XMSI VDD DET REF VSS sg13_lv_nmos w=1u l=1u
+XMSI PDN DET REF VSS sg13_lv_nmos w=1u l=1u
 
 * cascode lines held low until the loop runs
 * VBCP and VBCI start near VDD and one unit slews them down, so for several us M0's and the
@@ -87,11 +98,47 @@ XMR4 VBCR VBP VDD VDD sg13_lv_pmos w=4u l=10u
 XMR5 QB VBN VSS VSS sg13_hv_nmos w=10u l=10u
 XMR6 QB VBN VSS VSS sg13_hv_nmos w=10u l=10u
 
+* return cascode line held high until the loop runs
+* The return diodes become plain ones, as the pin and M0 diodes do, and the input mirrors
+* take PREN to precharge their return lines.
+XDI1 PREN DET VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDI2 PREN DET VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XMSR VBCR PREN VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* power-down park
+* PMOS gate lines to VDD and NMOS gate lines to VSS, with thick-oxide switches, which leak
+* picoamperes into the running lines. DET is held low through XKD, so the start-up cannot
+* restart the loop against the park.
+XKP VBP PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XKL VBL PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKD DET PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKC VBCP PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XKI VBCI PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XKB VBCD PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XKR VBCR PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* ready delay
+* DLY charges from a quarter unit once the detector has fallen and PD is low, and either
+* discharges it at once. XRI1 holds RDYN against a quarter unit until DLY comes within one
+* PMOS threshold of VDD, which is lowest where the unit current is lowest, so the delay
+* spreads far less over the corners than the PTAT unit does. It covers the channels'
+* recovery after power-up or wake.
+XDC DLY VBP VDD VDD sg13_lv_pmos w=1u l=10u
+XDD DLY DET VSS VSS sg13_hv_nmos w=1u l=0.5u
+XDP DLY PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XCD DLY VSS cap_cmim w=18u l=18u
+XRI1 RDYN DLY VDD VDD sg13_lv_pmos w=2u l=0.13u
+XRI2 RDYN VBN VSS VSS sg13_hv_nmos w=2.5u l=10u
+XRI3 READY RDYN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRI4 READY RDYN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * wire loads
 CREF REF VSS 15f
 CSRC SRC VSS 20f
 CDET DET VSS 5f
 CCD CD VSS 5f
 CQB QB VSS 5f
+CDLY DLY VSS 5f
 
 .ends bias

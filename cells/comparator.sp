@@ -3,11 +3,13 @@
 * Junction areas come from the kits' subcircuits. The wire on ICMP is about 100 um of
 * Metal1/Metal2 at 0.1 fF/um.
 
-.subckt comparator VDD VSS VBP ICMP CMP_EN CMP
+.subckt comparator VDD VSS VBP ICMP CMP_EN CMP READY
 
-* enable
+* enable, only once the bias is READY
 XE1 ENB CMP_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XE2 ENB CMP_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XE5 ENB READY VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XE2 ENB CMP_EN EX VSS sg13_lv_nmos w=0.3u l=0.13u
+XE6 EX READY VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XE3 EN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XE4 EN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

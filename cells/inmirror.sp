@@ -3,7 +3,7 @@
 * Junction areas come from the kits' subcircuits, and wire loads are estimated as about
 * 100 um of Metal1/Metal2 per net at 0.1 fF/um.
 
-.subckt inmirror VDD VSS VBCI VBCR IN Q
+.subckt inmirror VDD VSS VBCI VBCR IN Q PD PREN
 
 * PMOS mirror at the pin
 * 196 um2 a device. W/L = 1 keeps the diode near 6 UT at 21 nA on the fast, hot corner,
@@ -35,6 +35,21 @@ XMNO Q  R VSS VSS sg13_hv_nmos w=150u l=10u ng=15
 * above R (low current, and the fast, hot corner) it is in triode and the diode is a plain
 * one. Short, because in triode its channel loads R (80u/1u cost 1.2 us of settling).
 XMNC R VBCR QD VSS sg13_hv_nmos w=20u l=0.5u ng=8
+
+* power-down
+* The pin diode stays a plain diode and carries the channel's own current, so the pin
+* keeps its level and the encoder's sink its compliance, while VBCI at VDD cuts the copy.
+* The return line is parked at VSS.
+XPI1 PDN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPI2 PDN PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB IN PDN AD AD sg13_lv_pmos w=2u l=0.13u
+XKR R PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* return line precharge while the start-up detector is high
+* A current-limited pull-up lifts R above any channel's level, so every channel comes down
+* to its current through the return diode's own conduction, which is fast, and an idle one
+* decays as 1/t. The outputs are held off until READY meanwhile.
+XPR R PREN VDD VDD sg13_lv_pmos w=0.5u l=2u
 
 * wire loads
 CIN IN 0 10f

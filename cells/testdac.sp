@@ -3,7 +3,7 @@
 * Junction areas come from the kits' subcircuits, and wire loads are estimated as about
 * 400 um of Metal1/Metal2 on the shared lines and 100 um on each output, at 0.1 fF/um.
 
-.subckt testdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF
+.subckt testdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF PD
 
 * input buffers
 Xb1 VDD VSS EN1 EN1N testdac_inv
@@ -63,6 +63,15 @@ XmG G G VSS VSS sg13_hv_nmos w=46u l=120u ng=92
 * corner that leaves the reference's cascodes 0.17 V below ICMP.
 XmPC CAS PL VDD VDD sg13_lv_pmos w=4u l=10u
 XmC CAS CAS VSS VSS sg13_hv_nmos w=1u l=30u
+
+* power-down park
+* The PMOS line to VDD and the gate and cascode lines to VSS, so no cell can sink from a
+* pin while the pins' own switches are open.
+XPI1 PDN PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPI2 PDN PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XKPL PL PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XKG G PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKC CAS PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * IN1: 1, 2 and 4 units
 Xd11 VDD VSS CAS EN1N VDD G1A1 G1B1 testdac_drive
