@@ -5,8 +5,8 @@
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xbias vdd vss vbn vbp vbcp vbcd vbci vbcr bias
-xdac vdd vss vbn 0 0 0 0 0 pin1 pin2 iref testdac
+xbias vdd vss 0 vbn vbp vbcp vbcd vbci vbcr pren ready bias
+xdac vdd vss vbn 0 0 0 0 0 pin1 pin2 iref 0 testdac
 vpin1 pin1 0 {{pin_level}}
 vpin2 pin2 0 {{pin_level}}
 viref iref 0 0.5

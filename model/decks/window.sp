@@ -5,8 +5,8 @@
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xbias vdd vss vbn vbp vbcp vbcd vbci vbcr bias
-xdac vdd vss vbn en1 en2 d0 d1 sel_hi pin1 pin2 iref testdac
+xbias vdd vss 0 vbn vbp vbcp vbcd vbci vbcr pren ready bias
+xdac vdd vss vbn en1 en2 d0 d1 sel_hi pin1 pin2 iref 0 testdac
 ven1 en1 0 {{vdd}}
 ven2 en2 0 {{vdd}}
 vd0 d0 0 0
