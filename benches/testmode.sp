@@ -14,9 +14,9 @@ ven2 en2 0 pwl(0 0 20u 0 20.001u {vdd})
 vpd pd 0 0
 
 * sequencer, inputs then outputs in declaration order, D MSB first
-aadc [clk rst_n en1 en2 cmp] [clk_d rst_n_d en1_d en2_d cmp_d] to_digital
+aadc [clk rst_n en1 en2 pd cmp] [clk_d rst_n_d en1_d en2_d pd_d cmp_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-aseq [clk_d rst_n_d en1_d en2_d cmp_d] [d1_d d0_d sel_hi_d cmp_en_d pass_d done_d] null sequencer
+aseq [clk_d rst_n_d en1_d en2_d pd_d cmp_d] [d1_d d0_d sel_hi_d cmp_en_d pass_d done_d] null sequencer
 .model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_sequencer.vvp"])
 adac [d1_d d0_d sel_hi_d cmp_en_d pass_d done_d] [d1 d0 sel_hi cmp_en pass done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

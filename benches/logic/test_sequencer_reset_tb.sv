@@ -11,6 +11,7 @@ module test_sequencer_reset_tb;
     logic       RST_N;
     logic       EN1;
     logic       EN2;
+    logic       PD;
     logic       CMP;
     logic [1:0] D;
     logic       SEL_HI;
@@ -34,6 +35,7 @@ module test_sequencer_reset_tb;
         .RST_N  (still_rst_n),
         .EN1    (EN1),
         .EN2    (EN2),
+        .PD     (PD),
         .CMP    (CMP),
         .D      (still_d),
         .SEL_HI (still_sel_hi),
@@ -68,7 +70,7 @@ module test_sequencer_reset_tb;
         return {D, SEL_HI, CMP_EN, PASS, DONE};
     endfunction
 
-    // EN1, EN2 and CMP each become 0, 1 or X
+    // EN1, EN2, PD and CMP each become 0, 1 or X
     function automatic logic arbitrary();
         case ($unsigned($random(seed)) % 3)
             0:       return 1'b0;
@@ -80,20 +82,32 @@ module test_sequencer_reset_tb;
     task automatic scramble_inputs();
         EN1 = arbitrary();
         EN2 = arbitrary();
+        PD  = arbitrary();
         CMP = arbitrary();
     endtask
 
-    // Release lands in the middle of a clock period, with both enables low.
+    // Release lands in the middle of a clock period, with both enables and PD low.
+    // The enables then rise, so that a run starts from whatever PD left behind.
     task automatic release_and_check(input string name);
         @(negedge CLK);
         EN1   = 1'b0;
         EN2   = 1'b0;
+        PD    = 1'b0;
         RST_N = 1'b1;
         for (int clock = 0; clock < 4; clock++) begin
             @(posedge CLK);
             #1;
             CMP = arbitrary();
             count_unknown($sformatf("%s, clock %0d after release", name, clock + 1), outputs());
+        end
+        @(negedge CLK);
+        EN1 = 1'b1;
+        EN2 = 1'b1;
+        for (int clock = 0; clock < 6; clock++) begin
+            @(posedge CLK);
+            #1;
+            CMP = arbitrary();
+            count_unknown($sformatf("%s, clock %0d after the enables rose", name, clock + 1), outputs());
         end
     endtask
 
@@ -116,12 +130,14 @@ module test_sequencer_reset_tb;
         reset_still("in reset again with the clock held low");
     endtask
 
+    // PD stays unknown from power-up until reset is released.
     task automatic case_running_clock_from_power_up();
         RST_N = 1'bx;
         for (int clock = 0; clock < 4; clock++) begin
             @(posedge CLK);
             #1;
             scramble_inputs();
+            PD = 1'bx;
         end
         #3_700;
         RST_N = 1'b0;
@@ -131,6 +147,7 @@ module test_sequencer_reset_tb;
             @(posedge CLK);
             #1;
             scramble_inputs();
+            PD = 1'bx;
             count_unknown($sformatf("in reset, clock %0d", clock + 1), outputs());
         end
         release_and_check("from power-up");
@@ -152,13 +169,46 @@ module test_sequencer_reset_tb;
         release_and_check("after arbitrary inputs");
     endtask
 
+    // PD and both enables are high as reset is released, and PD falls later.
+    task automatic case_release_in_power_down();
+        for (int clock = 0; clock < 10; clock++) begin
+            @(posedge CLK);
+            #(1 + $unsigned($random(seed)) % (CLOCK_PERIOD - 2));
+            scramble_inputs();
+        end
+        RST_N = 1'b0;
+        #1;
+        count_unknown("1 ns after reset fell before power-down", outputs());
+        @(negedge CLK);
+        EN1   = 1'b1;
+        EN2   = 1'b1;
+        PD    = 1'b1;
+        RST_N = 1'b1;
+        for (int clock = 0; clock < 6; clock++) begin
+            @(posedge CLK);
+            #1;
+            CMP = arbitrary();
+            count_unknown($sformatf("in power-down, clock %0d after release", clock + 1), outputs());
+        end
+        @(negedge CLK);
+        PD = 1'b0;
+        for (int clock = 0; clock < 6; clock++) begin
+            @(posedge CLK);
+            #1;
+            CMP = arbitrary();
+            count_unknown($sformatf("clock %0d after PD fell", clock + 1), outputs());
+        end
+    endtask
+
     initial begin
         EN1 = 1'bx;
         EN2 = 1'bx;
+        PD  = 1'bx;
         CMP = 1'bx;
         case_no_clock();
         case_running_clock_from_power_up();
         case_reset_after_arbitrary_inputs();
+        case_release_in_power_down();
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -10,7 +10,7 @@ module test_sequencer_tb;
     localparam int LOW_CLOCKS      = 5;
     localparam int HIGH_CLOCKS     = 4;
     localparam int SEQUENCE_CLOCKS = 60;
-    localparam int BENCH_CLOCKS    = 5_000;
+    localparam int BENCH_CLOCKS    = 10_000;
 
     // window references, in units of Itest
     localparam real LOW_REFERENCE  = 1.35;
@@ -23,6 +23,7 @@ module test_sequencer_tb;
     logic       RST_N;
     logic       EN1;
     logic       EN2;
+    logic       PD;
     logic       CMP;
     logic [1:0] D;
     logic       SEL_HI;
@@ -51,7 +52,8 @@ module test_sequencer_tb;
 
     // Analog test path model
     // Itest per code and Iout at the typical corner, in nA. ICMP is a copy of Iout,
-    // and the comparator is held low while CMP_EN is low.
+    // and the comparator is held low while CMP_EN is low. PD pulls CMP low at once,
+    // with no delay, which is the hardest case for the sequencer.
 
     real itest_na [0:3] = '{100.0, 300.0, 500.0, 700.0};
     real iout_na  [0:3];
@@ -103,11 +105,12 @@ module test_sequencer_tb;
         join_none
     end
 
-    assign CMP = cmp_model;
+    assign CMP = (PD === 1'b1) ? 1'b0 : cmp_model;
 
     // Sequence monitor
     // Sampled 1 ns after each clock edge: D steps 0 to 3, SEL_HI rises once per code
-    // after the right number of clocks, and PASS is never high without DONE.
+    // after the right number of clocks, and PASS is never high without DONE. The PD
+    // cases check their own sequence and set pd_window meanwhile.
 
     logic [1:0] last_d       = 2'd0;
     logic       last_sel_hi  = 1'b0;
@@ -115,12 +118,22 @@ module test_sequencer_tb;
     logic       last_done    = 1'b0;
     int         mark         = 0;
     int         sel_hi_rises = 0;
+    bit         pd_window    = 1'b0;
 
     always @(posedge CLK) begin
         #1;
         check(!(PASS === 1'b1 && DONE !== 1'b1), "PASS high while DONE is low");
         check(!(CMP_EN === 1'b1 && DONE === 1'b1), "CMP_EN high with DONE");
+        if (!pd_window)
+            check_sequence();
 
+        last_d      = D;
+        last_sel_hi = SEL_HI;
+        last_cmp_en = CMP_EN;
+        last_done   = DONE;
+    end
+
+    task automatic check_sequence();
         if (CMP_EN !== 1'b1 && last_cmp_en === 1'b1 && DONE !== 1'b1)
             sel_hi_rises = 0;
 
@@ -157,12 +170,30 @@ module test_sequencer_tb;
         if (DONE === 1'b1 && last_done !== 1'b1)
             check(sel_hi_rises == 4 && last_sel_hi === 1'b1,
                   $sformatf("DONE rises after %0d SEL_HI rises", sel_hi_rises));
+    endtask
 
-        last_d      = D;
-        last_sel_hi = SEL_HI;
-        last_cmp_en = CMP_EN;
-        last_done   = DONE;
-    end
+    // Output timing
+    // Every output is a flop, so a bit may change only at a rising clock edge or as
+    // reset is asserted, and only once at that time. A glitch shows as a second change.
+
+    time last_edge = 0;
+    time last_change [0:5] = '{0, 0, 0, 0, 0, 0};
+
+    always @(posedge CLK) last_edge = $time;
+
+    task automatic output_changed(input int index, input string name);
+        check($time == last_edge || RST_N === 1'b0,
+              $sformatf("%s changed %0d ns after a clock edge", name, $time - last_edge));
+        check(!($time == last_change[index] && $time > 0), {name, " changed twice at once"});
+        last_change[index] = $time;
+    endtask
+
+    always @(D[1])   output_changed(0, "D[1]");
+    always @(D[0])   output_changed(1, "D[0]");
+    always @(SEL_HI) output_changed(2, "SEL_HI");
+    always @(CMP_EN) output_changed(3, "CMP_EN");
+    always @(PASS)   output_changed(4, "PASS");
+    always @(DONE)   output_changed(5, "DONE");
 
     // Helpers
 
@@ -390,12 +421,264 @@ module test_sequencer_tb;
         hold_idle("with both enables low", 3);
     endtask
 
+    // Power-down
+    // PD ends a run on the third clock edge that sees it (either edge when PD rises
+    // at an edge) with DONE set and PASS low. The result is held through PD and after
+    // it, with no new run, until an enable falls. A run that ended first keeps its own
+    // result.
+
+    task automatic check_pd_result(input string when, input bit expect_pass);
+        check(D === 2'd0 && SEL_HI === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b1 &&
+              PASS === expect_pass,
+              $sformatf("not held with PASS %b %s (D=%b SEL_HI=%b CMP_EN=%b PASS=%b DONE=%b)",
+                        expect_pass, when, D, SEL_HI, CMP_EN, PASS, DONE));
+    endtask
+
+    task automatic hold_pd_result(input string when, input bit expect_pass, input int clocks);
+        for (int clock = 0; clock < clocks; clock++) begin
+            @(posedge CLK);
+            #1;
+            check_pd_result(when, expect_pass);
+        end
+    endtask
+
+    // Waits for DONE after PD rose just before or after edge first_edge, counted from
+    // the edge start, and checks the edge that raised it. PASS must stay low meanwhile.
+    task automatic wait_pd_done(input string name, input int start, input int first_edge,
+                                input int offset);
+        int done_edge;
+
+        for (int clock = 0; clock < 8 && DONE !== 1'b1; clock++) begin
+            @(posedge CLK);
+            #1;
+            check(PASS === 1'b0, {name, ": PASS low until DONE"});
+        end
+        done_edge = clock_count - start;
+        check(offset < 0 ? done_edge == first_edge + 2 :
+              offset > 0 ? done_edge == first_edge + 3 :
+              (done_edge == first_edge + 2 || done_edge == first_edge + 3),
+              $sformatf("%s: DONE rises on edge %0d with PD at edge %0d, offset %0d ns",
+                        name, done_edge, first_edge, offset));
+    endtask
+
+    // A run that finished before PD was taken in holds D at 3 until edge taken after
+    // start, and D falls to 0 there with no other output moving.
+    task automatic wait_pd_taken(input string name, input int start, input int taken,
+                                 input bit expect_pass);
+        while (clock_count < start + taken + 1) begin
+            check(DONE === 1'b1 && PASS === expect_pass && CMP_EN === 1'b0 && SEL_HI === 1'b0 &&
+                  D === (clock_count - start >= taken ? 2'd0 : 2'd3),
+                  $sformatf("%s: D=%b PASS=%b DONE=%b on edge %0d, PD taken in on edge %0d",
+                            name, D, PASS, DONE, clock_count - start, taken));
+            @(posedge CLK);
+            #1;
+        end
+    endtask
+
+    // A new run needs an enable to fall and rise again.
+    task automatic restart_after_pd(input string name);
+        pd_window = 1'b0;
+        drop_enables(1'b1, 1'b0, {name, ": three clocks after EN1 fell"});
+        mid_period();
+        EN1 = 1'b1;
+        expect_result({name, ": full sequence after EN1 returned"}, 1'b1);
+        stop_sequence();
+    endtask
+
+    // PD rises rise_offset ns from edge 1 after the second SEL_HI rise. With width
+    // above 0 it is a pulse of that many ns, otherwise it is held for ten clocks and
+    // falls fall_offset ns from an edge.
+    task automatic pd_in_run(input string name, input int rise_offset, input int width,
+                             input int fall_offset);
+        int start;
+
+        set_nominal_currents();
+        start_sequence();
+        wait_sel_hi_rises(2);
+        pd_window = 1'b1;
+
+        @(posedge CLK);
+        #1;
+        start = clock_count;
+        #(CLOCK_PERIOD - 1 + rise_offset);
+        PD = 1'b1;
+        if (width > 0)
+            fork
+                #(width) PD = 1'b0;
+            join_none
+
+        wait_pd_done(name, start, 1, rise_offset);
+        check_pd_result({name, ": as DONE rises"}, 1'b0);
+        if (width == 0) begin
+            hold_pd_result({name, ": while PD is high"}, 1'b0, 10);
+            @(posedge CLK);
+            #(CLOCK_PERIOD + fall_offset);
+            PD = 1'b0;
+        end
+        hold_pd_result({name, ": after PD fell with the enables high"}, 1'b0, SEQUENCE_CLOCKS);
+        restart_after_pd(name);
+    endtask
+
+    task automatic case_pd_mid_sequence();
+        pd_in_run("PD mid-sequence", -CLOCK_PERIOD / 2, 0, -CLOCK_PERIOD / 2);
+    endtask
+
+    // PD rises and falls 1 ns before, at and 1 ns after clock edges, and short
+    // pulses fall between edges, at an edge or just after one.
+    task automatic case_pd_near_edges();
+        for (int rise = -1; rise <= 1; rise++)
+            for (int fall = -1; fall <= 1; fall++)
+                pd_in_run($sformatf("PD rising at %0d ns and falling at %0d ns", rise, fall),
+                          rise, 0, fall);
+
+        pd_in_run("1 ns PD between edges", -CLOCK_PERIOD / 2, 1, 0);
+        pd_in_run("1 ns PD ending at an edge", -1, 1, 0);
+        pd_in_run("2 ns PD across an edge", -1, 2, 0);
+        pd_in_run("1 ns PD starting at an edge", 0, 1, 0);
+        pd_in_run("1 ns PD starting 1 ns after an edge", 1, 1, 0);
+    endtask
+
+    // PD in the last high check, 1 ns before or after one of its edges. PD pulls
+    // the comparator low, which is what that check wants, so PD must never turn it
+    // into a pass. With code 3 over the high reference the run fails however PD
+    // falls. With nominal currents PD 1 ns before edge 2 is taken in on the check's
+    // last edge and wins, and 1 ns after it comes too late and the pass stands.
+    task automatic pd_in_last_check(input string name, input int check_edge, input int offset,
+                                    input bit expect_pass);
+        int start;
+        int taken;
+
+        start_sequence();
+        wait_sel_hi_rises(3);
+        start = mark + LOW_CLOCKS + HIGH_CLOCKS;
+        pd_window = 1'b1;
+
+        while (clock_count < start + check_edge - 1) begin
+            @(posedge CLK);
+            #1;
+        end
+        #(CLOCK_PERIOD - 1 + offset);
+        PD = 1'b1;
+
+        taken = check_edge + (offset < 0 ? 2 : 3);
+        if (taken <= HIGH_CLOCKS) begin
+            wait_pd_done(name, start, check_edge, offset);
+        end else begin
+            while (DONE !== 1'b1 && clock_count < start + HIGH_CLOCKS + 2) begin
+                @(posedge CLK);
+                #1;
+            end
+            check(clock_count == start + HIGH_CLOCKS,
+                  $sformatf("%s: DONE on edge %0d", name, clock_count - start));
+            wait_pd_taken(name, start, taken, expect_pass);
+        end
+        check_pd_result({name, ": as DONE rises"}, expect_pass);
+        hold_pd_result({name, ": while PD is high"}, expect_pass, 5);
+        mid_period();
+        PD = 1'b0;
+        hold_pd_result({name, ": after PD fell with the enables high"}, expect_pass, 10);
+        set_nominal_currents();
+        restart_after_pd(name);
+    endtask
+
+    task automatic case_pd_last_check();
+        for (int check_edge = 1; check_edge <= HIGH_CLOCKS; check_edge++)
+            for (int offset = -1; offset <= 1; offset += 2) begin
+                set_nominal_currents();
+                iout_na[3] = 1.52 * itest_na[3];
+                pd_in_last_check($sformatf("PD at edge %0d, %0d ns, of a failing last check",
+                                           check_edge, offset), check_edge, offset, 1'b0);
+            end
+
+        set_nominal_currents();
+        pd_in_last_check("PD 1 ns before edge 2 of a passing last check", 2, -1, 1'b0);
+        set_nominal_currents();
+        pd_in_last_check("PD 1 ns after edge 2 of a passing last check", 2, 1, 1'b1);
+    endtask
+
+    // PD first, then both enables. No run starts, the request ends at once with
+    // DONE set and PASS low, and an enable falling and rising under PD does the same.
+    task automatic case_pd_then_enables();
+        int start;
+
+        set_nominal_currents();
+        pd_window = 1'b1;
+        mid_period();
+        PD = 1'b1;
+        hold_idle("with PD high and the enables low", 5);
+
+        mid_period();
+        start = clock_count;
+        EN1 = 1'b1;
+        EN2 = 1'b1;
+        wait_pd_done("enables raised under PD", start, 1, -1);
+        check_pd_result("enables raised under PD", 1'b0);
+        hold_pd_result("enables high under PD", 1'b0, SEQUENCE_CLOCKS);
+
+        drop_enables(1'b0, 1'b1, "three clocks after EN2 fell under PD");
+        mid_period();
+        start = clock_count;
+        EN2 = 1'b1;
+        wait_pd_done("EN2 raised again under PD", start, 1, -1);
+        hold_pd_result("EN2 raised again under PD", 1'b0, 10);
+
+        mid_period();
+        PD = 1'b0;
+        hold_pd_result("after PD fell with the enables high", 1'b0, SEQUENCE_CLOCKS);
+        restart_after_pd("enables raised under PD");
+    endtask
+
+    // Both enables fall under PD, and PD falls with them low: nothing starts until
+    // they rise again.
+    task automatic case_pd_enables_fall();
+        int start;
+
+        set_nominal_currents();
+        start_sequence();
+        wait_sel_hi_rises(1);
+        pd_window = 1'b1;
+        mid_period();
+        start = clock_count;
+        PD = 1'b1;
+        wait_pd_done("enables falling under PD", start, 1, -1);
+        drop_enables(1'b1, 1'b1, "three clocks after the enables fell under PD");
+        hold_idle("with PD high and the enables low", 5);
+        mid_period();
+        PD = 1'b0;
+        hold_idle("after PD fell with the enables low", SEQUENCE_CLOCKS);
+        pd_window = 1'b0;
+        run_sequence("full sequence after PD and the enables", 1'b1);
+    endtask
+
+    // A finished run keeps its result through PD, and only D falls to 0.
+    task automatic case_pd_after_done();
+        bit finished;
+        int start;
+
+        set_nominal_currents();
+        start_sequence();
+        wait_done(finished);
+        check(finished && PASS === 1'b1, "passing run before PD");
+        pd_window = 1'b1;
+        mid_period();
+        start = clock_count;
+        PD = 1'b1;
+        wait_pd_taken("PD after a passing run", start, 3, 1'b1);
+        hold_pd_result("PD after a passing run", 1'b1, 10);
+        mid_period();
+        PD = 1'b0;
+        hold_pd_result("PD after a passing run, released", 1'b1, 10);
+        pd_window = 1'b0;
+        stop_sequence();
+    endtask
+
     // Run
 
     initial begin
         RST_N = 1'b0;
         EN1   = 1'b0;
         EN2   = 1'b0;
+        PD    = 1'b0;
         set_nominal_currents();
         repeat (3) @(posedge CLK);
         mid_period();
@@ -410,6 +693,12 @@ module test_sequencer_tb;
         case_enable_near_edge();
         case_enable_fall();
         case_enable_fall_last_check();
+        case_pd_mid_sequence();
+        case_pd_near_edges();
+        case_pd_last_check();
+        case_pd_then_enables();
+        case_pd_enables_fall();
+        case_pd_after_done();
 
         $display("failures = %0d", failures);
         $finish;
