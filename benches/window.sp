@@ -11,42 +11,76 @@ ven1 en1 0 {vdd}
 ven2 en2 0 {vdd}
 vd0 d0 0 {vdd*(code - 2*floor(code/2))}
 vd1 d1 0 {vdd*floor(code/2)}
-vsel sel_hi 0 0
 vcmpen cmp_en 0 {vdd}
 vpd pd 0 0
 
-* ICMP is the drain current of its output cascode and IREF the sum over the reference's
-* output cascodes, both flowing at the comparator's input node. The comparator itself
-* adds only the leakage of its idle follower to these margins.
+* low reference at the operating point, high reference from 1 us
+* We step SEL_HI in a transient because an operating point of its own fails on about one
+* sample in a hundred, and more often at the crossings. The sequencer takes ok_hi four
+* clocks (40 us) after the edge, so the high margin is read then.
+vsel sel_hi 0 pwl(0 0 1u 0 1.001u {vdd})
+
+* ICMP and IREF share one net in the top, so we read them at their cascodes by name
+.save v(vdd) v(cmp) v(xdut.icmp)
+.save @n.xdut.xout.xmcc.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids]
+.save @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+
+* The comparator itself adds only the leakage of its idle follower to these margins.
 .control
 * no transient fallback for a failed operating point, so such a point stops the run
 optran 1 1 1 0 10u 0
+tran 1u 41u
 
-op
-let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
-let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
-let margin = 100*(icmp/iref - 1)
-set low = $&margin
-set cmp_low = $&v(cmp)
-set node_low = $&v(xdut.icmp)
+* A run that stopped early prints margins of -100 %, which fail their rows.
+let margin_lo_pct = -100
+let margin_hi_pct = -100
+let decision_errors = 2
+let read = 0
+if length(time) > 1
+  if time[length(time) - 1] > 40.99u
+    let read = 1
+  end
+end
 
-alter vsel dc = $&v(vdd)
-op
-let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
-let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
-let margin_hi_pct = 100*(1 - icmp/iref)
-let margin_lo_pct = $low
+* low reading at the operating point, high reading at the end
+if read > 0
+  let last = length(time) - 1
+  let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
+  let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+  let ratio = icmp/iref
+  let ratio_lo = ratio[0]
+  let ratio_hi = ratio[last]
+
+  * the high margin must have settled to 0.01 % over the last 10 us
+  let ratio_settling = -1
+  meas tran ratio_settling find ratio at=31u
+  if abs(ratio_hi - ratio_settling) > 1e-4
+    echo "window: the high margin still moves, ICMP/IREF $&ratio_settling at 31 us and $&ratio_hi at 41 us"
+    let read = 0
+  end
+end
 
 * a decision against the sign of its margin counts as an error
-let vmid = v(vdd)/2
-let decision_errors = 0
-if ($low > 0) ne ($cmp_low > vmid)
-  let decision_errors = decision_errors + 1
+if read > 0
+  let margin_lo_pct = 100*(ratio_lo - 1)
+  let margin_hi_pct = 100*(1 - ratio_hi)
+  let vmid = v(vdd)[0]/2
+  let cmp_lo = v(cmp)[0]
+  let cmp_hi = v(cmp)[last]
+  let decision_errors = 0
+  if (margin_lo_pct > 0) ne (cmp_lo > vmid)
+    let decision_errors = decision_errors + 1
+  end
+  if (margin_hi_pct > 0) ne (cmp_hi < vmid)
+    let decision_errors = decision_errors + 1
+  end
+  let node_lo = v(xdut.icmp)[0]
+  let node_hi = v(xdut.icmp)[last]
+  echo "node_v low $&node_lo high $&node_hi"
+else
+  echo "window: no valid reading, so both margins print as -100 %"
 end
-if (margin_hi_pct > 0) ne (v(cmp) < vmid)
-  let decision_errors = decision_errors + 1
-end
-echo "node_v low $node_low high $&v(xdut.icmp)"
 print margin_lo_pct margin_hi_pct decision_errors
 .endc
 .end
