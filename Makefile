@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit
 
 all: rtl
 
@@ -42,7 +42,7 @@ crossings: rtl layout
 test: setup
 	python3 -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout view
 	signoff run $(CONFIG)
 
 clean:
@@ -92,3 +92,17 @@ layout-png: layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 rules: layout
 	$(KLAYOUT_PYTHON) scripts/layout/rules.py build/layout/tlcore.gds
+
+# Behavioural view of the top, and the fit of its constants at the typical corner
+# (views/fit.txt, typed into views/ditvecmag.va by hand).
+VIEW_FIT_RUNS := build/view-fit
+
+view: build/views/ditvecmag.osdi
+
+build/views/ditvecmag.osdi: views/ditvecmag.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+view-fit: setup view layout
+	VIEW_FIT=1 signoff sim $(CONFIG) view --corner $(TYPICAL) --out $(VIEW_FIT_RUNS)
+	cp $(VIEW_FIT_RUNS)/spec/view/$(TYPICAL)/fit.txt views/fit.txt

@@ -101,13 +101,13 @@ def gate_area_um2(lines):
     return sum(parameter(w, "w") * parameter(w, "l") * 1e12 for w in lines)
 
 
-def run(name, deck, values, workdir):
-    """Run decks/DECK.sp with its {{...}} fields filled, and return its 'tag numbers' lines."""
+def run(name, deck, values, workdir, decks=DECKS):
+    """Run DECKS/DECK.sp with its {{...}} fields filled, and return its 'tag numbers' lines."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    text = (DECKS / f"{deck}.sp").read_text()
+    text = (Path(decks) / f"{deck}.sp").read_text()
     for key, value in dict(values, root=ROOT).items():
         text = text.replace("{{" + key + "}}", str(value))
     if "{{" in text:
