@@ -23,15 +23,15 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
     // pin diode, VSG = VT0 + 2 n UT ln(exp(sqrt(I / Ispec)) - 1)
     parameter real pin_vt0 = 0.31939 from (0:1);         // V, fit
     parameter real pin_n = 1.0530 from (0.5:3);          // fit
-    parameter real pin_ispec = 100.80e-9 from (0:inf);   // A, fit
+    parameter real pin_ispec = 100.81e-9 from (0:inf);   // A, fit
     parameter real pin_ut = 25.865e-3 from (0:inf);      // V, kT/q at 27 C
     parameter real c_in = 1.857e-12 from [0:inf);        // F, each pin to VDD, fit at 141 nA a channel
 
     // static error at 45 degrees, e = c0 + c1 u + c2 u^2 + c3 u^3 with u = ln(A / 1 uA)
-    parameter real err_c0 = -12.758e-3;                  // fit
-    parameter real err_c1 = -10.837e-3;                  // fit
-    parameter real err_c2 = -2.2099e-3;                  // fit
-    parameter real err_c3 = -0.23767e-3;                 // fit
+    parameter real err_c0 = -12.698e-3;                  // fit
+    parameter real err_c1 = -10.873e-3;                  // fit
+    parameter real err_c2 = -2.3005e-3;                  // fit
+    parameter real err_c3 = -0.28854e-3;                 // fit
     parameter real err_min = 20e-9 from (0:inf);         // A, the error is held below this
     parameter real err_max = 2e-6 from (0:inf);          // A, and above this
 
@@ -39,16 +39,20 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
     parameter real tau_1u = 0.2265e-6 from (0:inf);      // s, fit to the 1 uA to 100 nA step
 
     // output compliance, Iout x (1 - exp(-(VDD - V(IOUT)) / out_knee))
-    parameter real out_knee = 32.49e-3 from (0:inf);     // V, fit at 1 uA
+    parameter real out_knee = 32.64e-3 from (0:inf);     // V, fit at 1 uA
 
     // supply current from VDD to VSS, besides the pin and output currents
-    parameter real idd_q = 1.5542e-6 from [0:inf);       // A, bias, fit
-    parameter real idd_ch = 2.0006 from [0:inf);         // per A of I1 + I2, fit
-    parameter real idd_out = 0.99916 from [0:inf);       // per A of Iout, fit
-    parameter real idd_pd = 10e-9 from [0:inf);         // A, with PD high
+    // idd_out is near 2 because the comparator's copy of Iout always runs to VSS, into its
+    // dump while CMP_EN is low and into the comparator while it is high.
+    parameter real idd_q = 1.5541e-6 from [0:inf);       // A, bias, fit
+    parameter real idd_ch = 2.0007 from [0:inf);         // per A of I1 + I2, fit
+    parameter real idd_out = 1.9991 from [0:inf);        // per A of Iout, fit
+    parameter real idd_pd = 10e-9 from [0:inf);          // A, with PD high
 
     // power-down and ready gate
-    parameter real ready_delay = 20e-6 from (0:inf);     // s, power-up or PD falling to the outputs' rise
+    // The delay is set so that Iout reaches half its value 23.6 us after PD falls, as on the
+    // transistors at tt. Counted from VDD reaching vdd_on, it then runs 0.9 us long at power-up.
+    parameter real ready_delay = 21.95e-6 from (0:inf);  // s, power-up or PD falling to the outputs' rise
     parameter real ready_lag = 1e-6 from (0:inf);        // s, the outputs' lag after the delay and after PD rises
     parameter real vdd_on = 0.9 from (0:inf);            // V, supply at which the delay starts
     parameter real v_smooth = 20e-3 from (0:inf);        // V, width of the PD and supply thresholds
