@@ -412,8 +412,39 @@ arrive. We made three attempts.
    lines until VBN is up: 2.77 uA at ss.
 3. VBCD held at VSS with VBCP and VBCI: 5.71 uA at ss.
 
-With a 1 ms ramp the peak is 3 to 7 %. No row judges the peak, and the start-up rows are
-met. The remaining peak stands in ``signoff/pending``.
+With a 1 ms ramp the peak is 3 to 7 %. The first attempt stays in the design, and the
+ready gate below removed the rest.
+
+Power-up, power-down and wake
+-----------------------------
+
+The copies of M0 now always conduct while the bias runs, and until READY their current
+goes into thick-oxide dumps to VSS. READY rises a delay after the later of the start-up
+detector's fall and PD's release. Both the detector and PD discharge the delay capacitor
+at once, so a short PD restarts the delay. The failures on the way there:
+
+* The plan's gate swap (each copy with two cascodes, one to the output and one to a
+  dump, whose gates trade places at READY) pushed a spike of about 60 % into IOUT through
+  the cascodes' gate capacitance. The steering now sits after a single cascode, as a
+  transmission gate to the output and an hv dump, both switched by READY, so the cascode
+  gate never moves.
+* Switching ICMP while the comparator was disabled let its node rise near VDD. The copy's
+  cascode went into triode and its gate charge kicked VBCP, M0's own cascode line, so
+  Iout jumped. ICMP is now steered only while READY and CMP_EN are both high.
+* The start-up injector as an hv NMOS came on too slowly at ss, where its threshold is
+  highest, and the bias start took far longer than the start-up row allows. It is an lv
+  NMOS 1u/1u again, with its drain on PDN, so in power-down it holds no voltage.
+* The parked PTAT pair leaked through its K = 4 device (lv NMOS 36u/10u, about 170 nA on
+  the fast, hot corner at full VDS). A drain switch now lets its drain fall to its source
+  in power-down.
+* The start-up bench first took the peak over the whole run and then from the end of the
+  ramp. It now takes it from the moment VDD reaches 1.08 V, as the specification's row
+  asks, and still prints the peak over the whole run (peak_ramp_pct).
+
+At wake the return lines start from VSS, so every channel approaches its current from
+below, and the ready delay of 23 to 32 us covers the recovery. The figures are in the
+datasheet. In power-down the supply current on the fast, hot corner is about 105 nA
+against 150 nA. How that current splits among the blocks has not been measured.
 
 Turning inputs near 12 degrees
 ------------------------------
@@ -453,5 +484,13 @@ Benches
   loop_m0 was refused as missing. Tags may now hold digits after the first letter.
 * In the scratch budget runs, the window bench's second operating point failed to converge
   on one sample out of 20 at tt, code 0, with only the core's mismatch on (and with only
-  the DAC's on, with the new cells). The 20 sign-off seeds, and 40 at tt, code 0, all
-  converge.
+  the DAC's on, with the new cells). With 100 samples it failed on about one in a hundred
+  at the main corners and more often at the crossings, and ngspice then printed the high
+  margin from stale vectors. The bench now reads the high reference through a SEL_HI edge
+  in a short transient from the low operating point, and checks its readings. The
+  testmode bench is a single transient from reset and reads at times in that run, so it
+  has no second operating point to miss.
+* The power-down bench first measured the wake with ngspice's ``meas ... when`` at both
+  edges of the 1 % band. Where Iout never crossed the upper edge the measure found
+  nothing and the run was refused, so the wake times now come from benches/measure.py over
+  the same windows.
