@@ -1,13 +1,14 @@
-* ditvecmag start-up after a supply ramp, 300 nA at 45 or 0 degrees
+* ditvecmag start-up after a supply ramp, 300 nA unless set, at 45 or 0 degrees
 
 .include fixture.sp
 
 .param ramp_us=10
 .param angle=45
+.param amplitude=300n
 .param ramp={ramp_us*1e-6} stop={ramp_us*1e-6 + 150e-6}
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-i1 ch1 0 dc {300n*cos(angle*3.14159265/180)}
-i2 ch2 0 dc {300n*sin(angle*3.14159265/180)}
+i1 ch1 0 dc {amplitude*cos(angle*3.14159265/180)}
+i2 ch2 0 dc {amplitude*sin(angle*3.14159265/180)}
 .include normal_mode.sp
 
 * The supplies start at 0 V, so the ramped run starts from every node at 0 V (uic) rather

@@ -20,6 +20,10 @@ vpd pd 0 0
 * clocks (40 us) after the edge, so the high margin is read then.
 vsel sel_hi 0 pwl(0 0 1u 0 1.001u {vdd})
 
+* With mismatch the operating point failed on about one tt sample in five until READY and
+* the precharge enable were given their running levels as a start.
+.nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd}
+
 * ICMP and IREF share one net in the top, so we read them at their cascodes by name
 .save v(vdd) v(cmp) v(xdut.icmp)
 .save @n.xdut.xout.xmcc.nsg13_lv_pmos[ids]

@@ -40,12 +40,14 @@ XMNF VDD REF VBL VSS sg13_lv_nmos w=0.15u l=30u
 XMNK VBL VBL VSS VSS sg13_lv_nmos w=9u l=10u
 
 * start-up
-* XMSU is a 70 nA pull-up, off in power-down. XMSD has five times the unit W/L and overrides it
-* once VBL comes up. While DET is high XMSI drives REF, which starts the loop. Running,
+* XMSU is a 70 nA pull-up, off in power-down. XMSD overrides it once VBL comes up. At 9u/2u
+* it sank no more than XMSU on the slow, cold corner at 1.32 V, where DET rose to 0.64 V
+* and cleared READY, so it is four times that. While DET is high XMSI drives REF, which
+* starts the loop. Running,
 * XMSI sits at VGS = -0.6 V. Its drain is PDN rather than VDD, so in power-down it holds
 * no voltage across its channel (at full VDS it leaks 12 nA on the fast, hot corner).
 XMSU DET PD VDD VDD sg13_lv_pmos w=0.15u l=80u
-XMSD DET VBL VSS VSS sg13_lv_nmos w=9u l=2u
+XMSD DET VBL VSS VSS sg13_lv_nmos w=36u l=2u ng=4
 XMSI PDN DET REF VSS sg13_lv_nmos w=1u l=1u
 
 * cascode lines held low until the loop runs

@@ -28,12 +28,16 @@ XMCC JC VBCP O3 O3 sg13_lv_pmos w=40u l=1u ng=4
 * leak picoamperes when off. Each output passes a transmission gate, because IOUT may sit
 * anywhere from 0 to VDD - 0.35 V. Swapping the cascode gates instead pushed a 60 % spike
 * into IOUT through the gate capacitance.
+* The gates are small, because the NMOS's gate current at VGS = VDD flows into the output
+* (at 2u/0.13u it added 0.6 nA to IOUT on the fast, hot corner, 2 % at 30 nA), and in
+* power-down the open gate sees the output's voltage across it. The dumps stay on in
+* power-down, because the parked copies still leak about 1 nA on that corner.
 XRI1 RDYN READY VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRI2 RDYN READY VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XSAP IOUT RDYN JA VDD sg13_lv_pmos w=4u l=0.13u
-XSAN IOUT READY JA VSS sg13_lv_nmos w=2u l=0.13u
-XSBP IOUT_PAD RDYN JB VDD sg13_lv_pmos w=4u l=0.13u
-XSBN IOUT_PAD READY JB VSS sg13_lv_nmos w=2u l=0.13u
+XSAP IOUT RDYN JA VDD sg13_lv_pmos w=0.5u l=0.13u
+XSAN IOUT READY JA VSS sg13_lv_nmos w=0.15u l=0.13u
+XSBP IOUT_PAD RDYN JB VDD sg13_lv_pmos w=0.5u l=0.13u
+XSBN IOUT_PAD READY JB VSS sg13_lv_nmos w=0.15u l=0.13u
 XDA JA RDYN VSS VSS sg13_hv_nmos w=2u l=0.5u
 XDB JB RDYN VSS VSS sg13_hv_nmos w=2u l=0.5u
 
@@ -46,8 +50,8 @@ XCE3 CMPN CMP_EN CX VSS sg13_lv_nmos w=0.3u l=0.13u
 XCE4 CX READY VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCE5 CMPON CMPN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCE6 CMPON CMPN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XSCP ICMP CMPN JC VDD sg13_lv_pmos w=4u l=0.13u
-XSCN ICMP CMPON JC VSS sg13_lv_nmos w=2u l=0.13u
+XSCP ICMP CMPN JC VDD sg13_lv_pmos w=0.5u l=0.13u
+XSCN ICMP CMPON JC VSS sg13_lv_nmos w=0.15u l=0.13u
 XDCM JC CMPN VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * power-down park of M0's diode line

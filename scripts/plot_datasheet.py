@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots and the model's error surface, from the runs that make plots leaves in build/plots."""
+"""Datasheet plots and the model's error surface, from the runs of make plots and make surface
+in build/plots, and the power-up plot from a sign-off run."""
 
 import csv
 import re
@@ -208,9 +209,45 @@ def plot_mismatch(plt, runs, target):
     figure.savefig(target, dpi=100)
 
 
+def sign_off_folder(run, bench, corner, point):
+    path = run / "spec" / bench / f"{corner}_{point}"
+    if not path.is_dir():
+        raise SystemExit(f"{path} is missing: run make signoff")
+    return path
+
+
+def plot_power(plt, run, target):
+    """Iout after a 10 us supply ramp at 300 nA, and through the PD pulses at 100 nA."""
+    figure, (ramp, wake) = plt.subplots(1, 2, figsize=(9, 3.2))
+    for corner in CORNERS:
+        for angle, style in ((45, "-"), (0, "--")):
+            folder = sign_off_folder(run, "startup", corner, f"angle_{angle}_ramp_us_10")
+            data = read_wrdata(folder / "startup.txt")
+            label = f"{LABELS[corner]}, {angle} deg"
+            ramp.plot(1e6 * data["time"], 1e9 * data["iout"], style, color=COLORS[corner], label=label,
+                      linewidth=0.9)
+            folder = sign_off_folder(run, "powerdown", corner, f"amplitude_1e-07_angle_{angle}")
+            data = read_wrdata(folder / "powerdown.txt")
+            wake.plot(1e6 * data["time"], 1e9 * data["iout"], style, color=COLORS[corner], label=label,
+                      linewidth=0.9)
+    ramp.set_xlim(0, 60)
+    ramp.set_xlabel("time from the start of the ramp (us)")
+    ramp.set_ylabel("Iout (nA)")
+    ramp.set_title("supply ramp of 10 us, 300 nA", fontsize=9)
+    ramp.legend(fontsize=6)
+    wake.set_xlabel("time (us)")
+    wake.set_ylabel("Iout (nA)")
+    wake.set_title("PD high 10-70, 220-240 and 390-420 us; 100 nA, then 30 nA", fontsize=9)
+    for axis in (ramp, wake):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots", "dynamic"):
-        raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC | dynamic RUNS TARGET")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots", "dynamic", "power"):
+        raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC | dynamic RUNS TARGET"
+                         " | power SIGNOFF_RUN TARGET")
     runs = Path(sys.argv[2])
     if sys.argv[1] == "surface":
         write_surface(runs, sys.argv[3])
@@ -220,6 +257,9 @@ def main():
     import matplotlib.pyplot as plt
     if sys.argv[1] == "dynamic":
         plot_dynamic(plt, runs, sys.argv[3])
+        return
+    if sys.argv[1] == "power":
+        plot_power(plt, runs, sys.argv[3])
         return
     doc = Path(sys.argv[3])
     plot_error_amplitude(plt, runs, doc / "error_amplitude.png")
