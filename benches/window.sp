@@ -21,8 +21,9 @@ vpd pd 0 0
 vsel sel_hi 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * With mismatch the operating point failed on about one tt sample in five until READY and
-* the precharge enable were given their running levels as a start.
-.nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd}
+* the precharge enable were given their running levels as a start, and on one ff sample in
+* 200 until the start-up detector and the ready delay inside the bias were given theirs.
+.nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd} v(xdut.xbias.det)=0 v(xdut.xbias.dly)={vdd}
 
 * ICMP and IREF share one net in the top, so we read them at their cascodes by name
 .save v(vdd) v(cmp) v(xdut.icmp)
