@@ -25,7 +25,9 @@ vcmpen cmp_en 0 0
 vpd pd 0 0 pwl(0 0 10u 0 10.1u {vdd} 70u {vdd} 70.1u 0 220u 0 220.1u {vdd} 240u {vdd} 240.1u 0
 + 390u 0 390.1u {vdd} 420u {vdd} 420.1u 0)
 
-.tran 50n 620u 0 200n
+* A step of at most 50 ns: at 200 ns and at 100 ns some tt runs stopped with too small a
+* step on the pad's protection diodes as READY opened the outputs.
+.tran 50n 620u 0 50n
 .save i(vmeasout) i(vmeas1) i(vmeas2) i(vdd)
 
 .control

@@ -113,6 +113,9 @@ XMSR VBCR PREN VDD VDD sg13_hv_pmos w=1u l=0.5u
 * restart the loop against the park.
 XKP VBP PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XKL VBL PD VSS VSS sg13_hv_nmos w=1u l=0.5u
+* REF has no path of its own in power-down, and on the slow, cold corner it drifted to
+* 0.55 V, where the follower XMNF drew 84 nA from VDD into the parked VBL.
+XKF REF PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XKD DET PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XKN VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XKC VBCP PDN VDD VDD sg13_hv_pmos w=1u l=0.5u

@@ -442,9 +442,33 @@ at once, so a short PD restarts the delay. The failures on the way there:
   asks, and still prints the peak over the whole run (peak_ramp_pct).
 
 At wake the return lines start from VSS, so every channel approaches its current from
-below, and the ready delay of 23 to 32 us covers the recovery. The figures are in the
-datasheet. In power-down the supply current on the fast, hot corner is about 105 nA
-against 150 nA. How that current splits among the blocks has not been measured.
+below, and the ready delay covers the recovery. The figures are in the datasheet. In
+power-down the supply current on the fast, hot corner is about 105 nA against 150 nA.
+How that current splits among the blocks has not been measured.
+
+The first full sign-off after these circuits went in failed in three places:
+
+* The error at 30 nA on the fast, hot corner rose from 5.92 to 8.13 % (row 8 %). IOUT
+  carried 0.6 nA more than its copy. That was the gate current of the transmission gate's
+  NMOS (2u/0.13u with its gate at VDD), which flows out through the channel into the
+  output. The gates are now 0.15u/0.13u NMOS and 0.5u/0.13u PMOS, which still pass 1.4 uA
+  with a few mV across them. The lv precharge PMOS leaked about 40 pA into each return
+  line on the same corner, so it is a thick-oxide device now. Together they bring the
+  error back to 5.99 % (magnitude bench, ff).
+* Supply rejection read 104 % on ss, -20 C. In the sweep to 1.32 V, DET rose to 0.64 V,
+  because the detector's pull-down (9u/2u) sank no more than the pull-up on that corner.
+  The thick-oxide NMOS that discharges the ready delay then conducted, READY fell and the
+  outputs went to their dumps. The pull-down is four times wider, and DET stays low over
+  the supply range.
+* The window bench's first operating point failed on 41 of the 200 tt samples. With
+  READY and the precharge enable given their running levels as a start (.nodeset) all 200
+  converge.
+
+The review of these circuits (design review, P2) proposed turning the dumps off in
+power-down, so that an open gate would not see the output's voltage. We tried it, and
+the parked copies' own leakage (about 1 nA on the fast, hot corner) then reached IOUT
+(pd_iout 1.08 nA against 1 nA), so the dumps stay on and the smaller gates keep the
+leakage from a held output to 0.45 nA.
 
 Turning inputs near 12 degrees
 ------------------------------

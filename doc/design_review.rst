@@ -353,13 +353,20 @@ extracted core, unless the row says otherwise.
    * - R26
      - Releasing PD at 100 nA would take longer than the start-up limit.
      - serious
-     - Not built yet: this revision has no power-down. The wake-up row comes with PD.
-     - none yet (power-down not built)
+     - Closed with the power-down below (R30 to R32). The wake is timed by the ready
+       delay, and the return lines restart from VSS, so every channel approaches its
+       current from below.
+     - pd_wake at every corner ({pd_wake_range} us in the final sign-off run); the
+       crossings ss, -20 C, 1.32 V and ff, 85 C, 1.08 V read 36.2 and 29.4 us (scratch
+       runs of the powerdown bench at 100 nA and 45 degrees)
    * - R27
      - In power-down the start-up would defeat the park.
      - serious
-     - Not built yet, for the same reason.
-     - none yet (power-down not built)
+     - Closed. PD turns the detector's pull-up off and holds DET at VSS through a
+       thick-oxide NMOS, and the injector's drain sits on PDN, so it holds no voltage in
+       power-down. The bias restarts at every release of PD.
+     - pd_current and pd_wake at every corner; the powerdown bench's return_pct (Iout
+       back within 0.07 % of its running value after each wake)
    * - R28
      - make demo printed iout_na in amperes.
      - minor
@@ -401,13 +408,12 @@ column are theirs. The last two columns give the project's response and figures.
        of 15 to 20 us).
      - serious
      - On the project's bias the start-up bench showed Iout peaking at 1.32 uA (tt),
-       1.16 uA (ss) and 0.83 uA (ff) against 0.30 uA after a 10 us ramp, where the earlier
-       revision had no peak. VBCP and VBCI start near VDD and one unit slews them down. The
-       bias now pulls VBCP and VBCI to VSS while the start-up detector is high. The peak is
-       now 33 % (tt), 119 % (ss) and 172 % (ff) above the final value with a 10 us ramp,
-       and 3 to 7 % with a 1 ms ramp. Sensing VBN in the detector and holding VBCD too made
-       it worse (2.77 uA and 5.71 uA at ss). The rest stays open in ``signoff/pending``.
-     - startup bench, peak_pct at every corner (printed, no row)
+       1.16 uA (ss) and 0.83 uA (ff) against 0.30 uA after a 10 us ramp. Pulling VBCP and
+       VBCI to VSS while the start-up detector is high left 33 % (tt), 119 % (ss) and
+       172 % (ff). Closed by the ready gate of the power-up repair (R30 to R33): the
+       outputs stay on their dumps until the channels have recovered.
+     - startup_peak at every corner, 10 us and 1 ms ramps, 0 and 45 degrees (largest
+       {startup_peak_max} % in the final sign-off run)
    * - D2
      - The same with VBCI late: the pin falls towards 0 V.
      - serious
@@ -473,3 +479,142 @@ column are theirs. The last two columns give the project's response and figures.
      - minor
      - Recorded in ``signoff/pending`` with their attempts.
      - ``signoff/pending``
+
+Review of the power-up and power-down plan
+------------------------------------------
+
+R30 to R34 and R36 come from a fresh reading of the specification and of the plan's
+power-up, power-down and three-input sections. R35 and R37 to R39 concern the
+three-input channel and are taken up with it. The fixes below are as built, and the
+figures come from the final sign-off run named in the README unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R30
+     - A gate that holds the output cascodes off lets the copies' drains rise to VDD, and
+       when it opens about 10 fC reach IOUT, about +80 % for 0.2 us at 100 nA.
+     - serious
+     - The copies always conduct, and until READY their current goes to thick-oxide
+       dumps. The plan's swap of two cascode gates was built first and pushed a spike of
+       about 60 % into IOUT through the cascodes' gate capacitance, so the steering now
+       sits after the single cascode, as a transmission gate to each output and a dump,
+       both switched by READY. The cascode gate never moves.
+     - startup_peak and pd_wake_peak at every corner
+   * - R31
+     - A PTAT delay is shortest on ff, where the channels recover slowest, so a delay
+       sized on ss opens onto an excursion at 100 nA and 30 nA.
+     - serious
+     - The delay switches when its capacitor comes within a PMOS threshold of VDD, so it
+       spreads less than the PTAT unit. At wake the return lines start from VSS and every
+       channel approaches from below. At power-up a current-limited pull-up lifts the
+       return lines while the detector is high, so the channels come down through their
+       own diodes before READY.
+     - startup_peak and pd_wake_peak at every corner; the powerdown bench prints the
+       wake at 30 nA (settle_30n_us, peak_30n_pct)
+   * - R32
+     - At wake there is no delay, because PD holds the detector low.
+     - serious
+     - READY rises a delay after the later of the detector's fall and PD's release, and
+       either discharges the delay capacitor at once.
+     - the powerdown bench's second, 20 us pulse (settle_short_us); pd_wake_peak; the
+       planted fault ready_delay_kept_through_pd, caught by pd_current_typical
+   * - R33
+     - With a 1 ms ramp a delay-only gate opens below the supply range and passes the
+       slow ramp's peak of 3 to 7 %.
+     - serious (as found), resolved by measurement
+     - The peak is judged from the moment VDD reaches 1.08 V, as the specification's row
+       asks, and no supply threshold is used. The bench also prints the peak over the
+       whole ramp (peak_ramp_pct).
+     - startup_peak, 10 us and 1 ms ramps
+   * - R34
+     - About 20 flip-flops of the sequencer on the macro's supply would break the power-down
+       budget.
+     - serious
+     - The sequencer sits on the chip's digital supply. The flow bench prints its leakage
+       at the flow's corners from the power report, and the datasheet states it.
+     - logic_flow (leakage lines); datasheet, Power-down
+   * - R36
+     - An idle channel precharged to its 30 nA level would decay as 1/t and hold Iout
+       above +4 % for about 14 us on ff at wake.
+     - serious
+     - The parked return lines sit at VSS, so at wake an idle channel has nothing to
+       shed. The power-up precharge is current-limited (a thick-oxide PMOS), and READY
+       covers the idle channel's decay. The IN3 cases come with the three-input channel.
+     - pd_wake_peak and startup_peak at 0 and 45 degrees
+
+Review of the power-up and power-down circuits
+----------------------------------------------
+
+The circuits as built depart from the plan in the output steering and the precharge, so
+one fresh reader reviewed them from the specification, the plan and a page that states
+the changes, without the project's cells, benches or documents. The reader's figures
+come from small decks of single kit devices and from hand estimates, and the failing-case
+column keeps them. The last two columns give our response and the runs that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - At power-up on ff, 85 C at 30 nA the precharge (6 to 10 uA) lifts every return
+       line far above its level, and with 5 pF a line would still be 10 to 14 % high when
+       READY opens (reader's estimate).
+     - serious
+     - The precharge PMOS is now a thick-oxide 0.5u/0.5u device, weaker than the lv one,
+       and it also removed 0.24 % of error at 30 nA on ff. Measured at 30 nA, the peak
+       from VDD at 1.08 V stays below the row's 4 %.
+     - scratch runs of the startup bench at 30 nA, 45 degrees: 3.75 % on ff, 85 C,
+       1.32 V and 3.10 % on ff, 85 C, 1.08 V (both with the 1 ms ramp; under 0.01 % with
+       the 10 us ramp)
+   * - P2
+     - In power-down the dump holds the transmission gate's inner node at VSS, so an
+       output that the chip holds at VDD - 0.35 V leaks 3.5 nA through the 2u/0.13u NMOS
+       on ff, 85 C (reader's deck).
+     - serious
+     - The gates are now 0.15u/0.13u NMOS and 0.5u/0.13u PMOS. Turning the dumps off in
+       power-down, as the reader proposed, was tried and let the parked copies' leakage
+       reach IOUT (pd_iout 1.08 nA on ff), so the dumps stay on.
+     - pd_iout at every corner; a scratch run of the powerdown bench on ff, 85 C, 1.32 V
+       with IOUT held at 0.97 V: 0.45 nA
+   * - P3
+     - The delay grows with VDD, so wake at the supply crossings may approach 50 us.
+     - minor
+     - Measured at the crossings.
+     - scratch runs of the powerdown bench at 100 nA, 45 degrees: 36.2 us on ss, -20 C,
+       1.32 V and 29.4 us on ff, 85 C, 1.08 V
+   * - P4
+     - READY has no hysteresis, so a fast supply step (1.08 to 1.32 V in 100 ns on ff)
+       could drop it for about 2 us, and a glitch on the detector blanks the outputs for
+       the whole delay (reader's model of the detector).
+     - minor
+     - Not fixed. No bench steps the supply, and the specification has no such row. It
+       stays open in ``signoff/pending``.
+     - none yet
+   * - P5
+     - A PD shorter than a clock could slip past the sequencer, and a test started within
+       the ready delay after PD fails, since the comparator is still blanked.
+     - minor
+     - The sequencer already captures PD asynchronously, so a short PD ends a run. A test
+       started too early fails rather than passes. The datasheet asks for 50 us between
+       PD's release and the enables.
+     - logic bench cases with PD pulses shorter than a clock; datasheet, Power-down
+   * - P6
+     - Every test start joins the ICMP gate's inner node at VSS to ICMP near VDD, a kick
+       on VBCP, and in power-down the ICMP gate leaks up to 18 nA on ff (reader's deck).
+     - minor
+     - The smaller gates cut both. The kick falls inside test mode, where the sequencer
+       waits before its first sample.
+     - testmode rows at every corner; pd_current on ff

@@ -1,7 +1,8 @@
-"""scripts/readme_results.py on a sign-off run's tables with a known answer."""
+"""scripts/readme_results.py on a made-up specification and sign-off run with a known answer."""
 
 import importlib.util
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,22 +12,41 @@ CASE = ROOT / "tests" / "cases" / "readme_results"
 spec = importlib.util.spec_from_file_location("readme_results", ROOT / "scripts" / "readme_results.py")
 readme_results = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(readme_results)
+Line = readme_results.Line
 
-CONFIG = ROOT / "signoff" / "ditvecmag.toml"
+CONFIG = CASE / "config.toml"
+LINES = [
+    Line("magnitude error", ("error_range",)),
+    Line("magnitude error, stretch", ("error_range_stretch",)),
+    Line("start-up", ("startup",), decimals=1),
+    Line("supply current", ("supply_current",)),
+    Line("sequencer", ("logic_bench", "logic_reset"), limit="{0} failures, {1} unknown bits", value="{0}, {1}"),
+    Line("window high margin, {samples} samples", ("window_high_margin",)),
+    Line("supply current in power-down, typical", ("pd_current_typical",)),
+    Line("supply current in power-down", ("pd_current",), decimals=1, note="model"),
+]
 
 
 @pytest.fixture
 def run(tmp_path):
-    """A copy of the case's run folder and README, to be written over."""
+    """A copy of the case's run folder, README and datasheet, to be written over."""
     folder = tmp_path / "spec"
-    shutil.copytree(CASE / "spec", folder)
+    folder.mkdir()
+    for name in ("values.csv", "table.md"):
+        shutil.copy(CASE / name, folder / name)
     readme = tmp_path / "README.md"
     shutil.copy(CASE / "readme_case.md", readme)
-    return folder / "values.csv", readme
+    datasheet = tmp_path / "datasheet.rst"
+    shutil.copy(CASE / "datasheet_case.rst", datasheet)
+    return folder / "values.csv", readme, datasheet
 
 
-def region(text):
-    return text.split(readme_results.BEGIN)[1].split(readme_results.END)[0].strip()
+def write(values, readme, datasheet=None):
+    readme_results.write(values, readme, CONFIG, LINES, datasheet)
+
+
+def region(text, begin=readme_results.BEGIN, end=readme_results.END):
+    return text.split(begin)[1].split(end)[0].strip()
 
 
 def reorder(values, names):
@@ -40,65 +60,90 @@ def reorder(values, names):
 
 
 def test_known_answer(run):
-    values, readme = run
-    readme_results.write(values, readme, CONFIG)
+    values, readme, datasheet = run
+    write(values, readme, datasheet)
     text = readme.read_text()
     assert region(text) == (CASE / "expected.md").read_text().strip()
     assert text.startswith("# ditvecmag\n\nText above the table.\n")
+    assert text.endswith("\nText below the table.\n")
+    text = datasheet.read_text()
+    assert region(text, readme_results.BEGIN_RST, readme_results.END_RST) == (CASE / "expected.rst").read_text().strip()
+    assert text.startswith("ditvecmag datasheet\n===================\n\nText above the table.\n")
     assert text.endswith("\nText below the table.\n")
 
 
 def test_worst_values_in_both_orders(run):
     # a least-is-worst row and a greatest-is-worst row, each with the worst first and last
-    values, readme = run
-    readme_results.write(values, readme, CONFIG)
+    values, readme, _ = run
+    write(values, readme)
     before = readme.read_text()
     reorder(values, {"window_high_margin", "startup"})
-    readme_results.write(values, readme, CONFIG)
+    write(values, readme)
     assert readme.read_text() == before
     lines = region(before).splitlines()
     high = next(line for line in lines if "(window_high_margin)" in line)
     start = next(line for line in lines if "(startup)" in line)
-    assert "| 0.87 % | 0.53 % | 0.71 % |" in high
-    assert "| 8.6 us | 15.6 us | 5.1 us |" in start
+    assert "| 0.65 % | 0.26 % | 0.54 % |" in high
+    assert "| 23.2 us | 32.0 us | 10.0 us |" in start
 
 
-def test_garbled_value_fails_and_leaves_the_readme(run):
-    values, readme = run
+def test_garbled_value_fails_and_leaves_both_files(run):
+    values, readme, datasheet = run
     shutil.copy(CASE / "garbled_values.csv", values)
-    before = readme.read_text()
+    before = readme.read_text(), datasheet.read_text()
     with pytest.raises(readme_results.Failure, match=r"line 3: the value '1,9914' of row error_range is not a number"):
-        readme_results.write(values, readme, CONFIG)
-    assert readme.read_text() == before
+        write(values, readme, datasheet)
+    assert (readme.read_text(), datasheet.read_text()) == before
 
 
 def test_missing_row_fails(run):
-    values, readme = run
+    values, readme, _ = run
     lines = [line for line in values.read_text().splitlines() if not line.startswith("window_high_margin,")]
     values.write_text("\n".join(lines) + "\n")
     before = readme.read_text()
     with pytest.raises(readme_results.Failure, match="no row window_high_margin"):
-        readme_results.write(values, readme, CONFIG)
+        write(values, readme)
     assert readme.read_text() == before
+
+
+def test_row_in_no_line_fails(run):
+    values, readme, _ = run
+    with pytest.raises(readme_results.Failure, match="row pd_current is in no line"):
+        readme_results.write(values, readme, CONFIG, LINES[:-1])
 
 
 @pytest.mark.parametrize("name", ["values.csv", "table.md"])
 def test_missing_file_fails(run, name, capsys):
-    values, readme = run
+    values, readme, datasheet = run
     (values.parent / name).unlink()
     before = readme.read_text()
-    assert readme_results.main([str(values), "--readme", str(readme), "--config", str(CONFIG)]) == 1
+    arguments = [str(values), "--readme", str(readme), "--datasheet", str(datasheet), "--config", str(CONFIG)]
+    assert readme_results.main(arguments) == 1
     assert name in capsys.readouterr().err
     assert readme.read_text() == before
 
 
-def test_readme_without_markers_fails(run):
-    values, readme = run
+def test_file_without_markers_fails(run):
+    values, readme, datasheet = run
     readme.write_text("# ditvecmag\n\nno table here\n")
     with pytest.raises(readme_results.Failure, match="must hold the line"):
-        readme_results.write(values, readme, CONFIG)
+        write(values, readme)
+    readme.write_text((CASE / "readme_case.md").read_text())
+    datasheet.write_text("ditvecmag datasheet\n===================\n\nno table here\n")
+    before = readme.read_text()
+    with pytest.raises(readme_results.Failure, match="must hold the line"):
+        write(values, readme, datasheet)
+    assert readme.read_text() == before
 
 
-def test_project_readme_has_one_table_region():
+def test_project_files_have_one_table_region():
     text = (ROOT / "README.md").read_text()
     assert text.count(readme_results.BEGIN) == 1 and text.count(readme_results.END) == 1
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    assert text.count(readme_results.BEGIN_RST) == 1 and text.count(readme_results.END_RST) == 1
+
+
+def test_project_rows_each_in_one_line():
+    rows, _ = readme_results.read_config(readme_results.CONFIG)
+    listed = [name for line in readme_results.LINES for name in line.rows]
+    assert sorted(listed) == sorted(rows)

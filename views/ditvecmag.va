@@ -50,9 +50,9 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
     parameter real idd_pd = 10e-9 from [0:inf);          // A, with PD high
 
     // power-down and ready gate
-    // The delay is set so that Iout reaches half its value 23.6 us after PD falls, as on the
-    // transistors at tt. Counted from VDD reaching vdd_on, it then runs 0.9 us long at power-up.
-    parameter real ready_delay = 21.95e-6 from (0:inf);  // s, power-up or PD falling to the outputs' rise
+    // The delay is set so that Iout reaches half its value 27.6 us after PD falls, as on the
+    // transistors at tt. At power-up it is counted from VDD reaching vdd_on.
+    parameter real ready_delay = 25.99e-6 from (0:inf);  // s, power-up or PD falling to the outputs' rise
     parameter real ready_lag = 1e-6 from (0:inf);        // s, the outputs' lag after the delay and after PD rises
     parameter real vdd_on = 0.9 from (0:inf);            // V, supply at which the delay starts
     parameter real v_smooth = 20e-3 from (0:inf);        // V, width of the PD and supply thresholds
