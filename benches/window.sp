@@ -57,10 +57,12 @@ if read > 0
   let ratio_lo = ratio[0]
   let ratio_hi = ratio[last]
 
-  * the high margin must have settled to 0.01 % over the last 10 us
+  * the high margin must have settled to 0.1 % over the last 10 us, a tenth of its sigma
+  * A sample whose high margin is near zero leaves the comparator's node at balance, where
+  * it drifts for hundreds of us and moves the ratio by about 0.05 % every 10 us.
   let ratio_settling = -1
   meas tran ratio_settling find ratio at=31u
-  if abs(ratio_hi - ratio_settling) > 1e-4
+  if abs(ratio_hi - ratio_settling) > 1e-3
     echo "window: the high margin still moves, ICMP/IREF $&ratio_settling at 31 us and $&ratio_hi at 41 us"
     let read = 0
   end

@@ -104,9 +104,10 @@ Operating conditions
      - input currents excluded
    * - power-up to the first test
      - at least 0.5 ms
-     - the test DAC's gate line (about 98 pF) is within 1 % of a cell's current 417 us
-       after the start of a 10 us supply ramp on the slow, cold corner (329 us tt, 266 us
-       ff, dac_powerup bench with the extracted core)
+     - the test DAC's gate line (about 98 pF) is within 1 % of a cell's current 423 us
+       after the start of a 10 us supply ramp on the slow, cold corner (333 us tt, 267 us
+       ff, dac_powerup bench with the extracted core, run on this revision outside the
+       sign-off, which has no row on it)
 
 Performance
 -----------
@@ -339,10 +340,10 @@ replicas). The full table with each device's VDS, the cascodes included, is in
    * - M0 (under its cascode)
      - 30.1 V
      - 27.5 V
-     - 18.8 V
+     - 18.9 V
    * - MC1
      - 66.1 V
-     - 38.3 V
+     - 38.2 V
      - 88.3 V
    * - MO1 (copy of M0)
      - 31.5 V
