@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot
 
 all: rtl
 
@@ -64,6 +64,11 @@ plots: surface
 	signoff sim $(CONFIG) magnitude function settling -j 3 --out $(PLOTS)/main
 	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 20 --out $(PLOTS)/mismatch
 	python3 scripts/plot_datasheet.py plots $(PLOTS) doc
+
+# Power-up and PD waveforms from the last sign-off run (doc/power.png)
+power-plot:
+	$(MATPLOTLIB)
+	python3 scripts/plot_datasheet.py power build/signoff/ditvecmag doc/power.png
 
 # Peak dynamic error of turning inputs against turning rate, from rest on an axis and through
 # an axis, at three amplitudes and the three corners, outside CI (doc/dynamic_error.png).

@@ -356,9 +356,9 @@ extracted core, unless the row says otherwise.
      - Closed with the power-down below (R30 to R32). The wake is timed by the ready
        delay, and the return lines restart from VSS, so every channel approaches its
        current from below.
-     - pd_wake at every corner ({pd_wake_range} us in the final sign-off run); the
-       crossings ss, -20 C, 1.32 V and ff, 85 C, 1.08 V read 36.2 and 29.4 us (scratch
-       runs of the powerdown bench at 100 nA and 45 degrees)
+     - pd_wake at every corner (29.04 to 34.63 us in the final sign-off run); the
+       crossings ss, -20 C, 1.32 V and ff, 85 C, 1.08 V read 35.79 and 29.31 us (runs of
+       the powerdown bench at 100 nA and 45 degrees on this revision, outside the sign-off)
    * - R27
      - In power-down the start-up would defeat the park.
      - serious
@@ -366,7 +366,7 @@ extracted core, unless the row says otherwise.
        thick-oxide NMOS, and the injector's drain sits on PDN, so it holds no voltage in
        power-down. The bias restarts at every release of PD.
      - pd_current and pd_wake at every corner; the powerdown bench's return_pct (Iout
-       back within 0.07 % of its running value after each wake)
+       back within 0.10 % of its running value after each wake, final sign-off run)
    * - R28
      - make demo printed iout_na in amperes.
      - minor
@@ -413,7 +413,7 @@ column are theirs. The last two columns give the project's response and figures.
        172 % (ff). Closed by the ready gate of the power-up repair (R30 to R33): the
        outputs stay on their dumps until the channels have recovered.
      - startup_peak at every corner, 10 us and 1 ms ramps, 0 and 45 degrees (largest
-       {startup_peak_max} % in the final sign-off run)
+       2.14 % in the final sign-off run)
    * - D2
      - The same with VBCI late: the pin falls towards 0 V.
      - serious
@@ -576,9 +576,9 @@ column keeps them. The last two columns give our response and the runs that cove
      - The precharge PMOS is now a thick-oxide 0.5u/0.5u device, weaker than the lv one,
        and it also removed 0.24 % of error at 30 nA on ff. Measured at 30 nA, the peak
        from VDD at 1.08 V stays below the row's 4 %.
-     - scratch runs of the startup bench at 30 nA, 45 degrees: 3.75 % on ff, 85 C,
-       1.32 V and 3.10 % on ff, 85 C, 1.08 V (both with the 1 ms ramp; under 0.01 % with
-       the 10 us ramp)
+     - runs of the startup bench at 30 nA on this revision, outside the sign-off: at most
+       3.75 % on ff, 85 C, 1.32 V and 3.10 % on ff, 85 C, 1.08 V (45 degrees, 1 ms ramp;
+       under 0.05 % with the 10 us ramp)
    * - P2
      - In power-down the dump holds the transmission gate's inner node at VSS, so an
        output that the chip holds at VDD - 0.35 V leaks 3.5 nA through the 2u/0.13u NMOS
@@ -588,13 +588,13 @@ column keeps them. The last two columns give our response and the runs that cove
        power-down, as the reader proposed, was tried and let the parked copies' leakage
        reach IOUT (pd_iout 1.08 nA on ff), so the dumps stay on.
      - pd_iout at every corner; a scratch run of the powerdown bench on ff, 85 C, 1.32 V
-       with IOUT held at 0.97 V: 0.45 nA
+       with IOUT held at 0.97 V, made before REF was parked: 0.45 nA
    * - P3
      - The delay grows with VDD, so wake at the supply crossings may approach 50 us.
      - minor
-     - Measured at the crossings.
-     - scratch runs of the powerdown bench at 100 nA, 45 degrees: 36.2 us on ss, -20 C,
-       1.32 V and 29.4 us on ff, 85 C, 1.08 V
+     - Measured at the crossings, below 50 us.
+     - runs of the powerdown bench at 100 nA, 45 degrees on this revision, outside the
+       sign-off: 35.79 us on ss, -20 C, 1.32 V and 29.31 us on ff, 85 C, 1.08 V
    * - P4
      - READY has no hysteresis, so a fast supply step (1.08 to 1.32 V in 100 ns on ff)
        could drop it for about 2 us, and a glitch on the detector blanks the outputs for

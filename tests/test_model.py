@@ -84,9 +84,8 @@ def run_deck(tmp_path, monkeypatch, text):
     decks = tmp_path / "decks"
     decks.mkdir()
     (decks / "broken.sp").write_text(text)
-    monkeypatch.setattr(spice, "DECKS", decks)
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return spice.run("broken", "broken", {}, tmp_path / "run")
+    return spice.run("broken", "broken", {}, tmp_path / "run", decks=decks)
 
 
 def test_a_run_that_stops_early_fails(tmp_path, monkeypatch):
