@@ -21,29 +21,30 @@ ss_m20C_1v08_bcs       ss       -20    1.08         bcs     passives against the
 ff_85C_1v32_wcs        ff       85     1.32         wcs     passives against the MOS corner
 =====================  =======  =====  ===========  ======  ==========
 
-Figures, one run each of ``make crossings`` on this revision (the start-up bench again
-after the bias gained its cascode-line pull-downs):
+Figures, one run each of ``make crossings`` on this revision:
 
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========
-corner                 error     error     error     headroom  start-up final     window  window  settling
-                       100 nA    30 nA     10 nA     (mV)      (us)     error     low     high    (us)
-                       to 1 uA   (%)       (%)                          (%)       (%)     (%)
+=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
+corner                 error     error     error     headroom  start-up final     window  window  settling  start-up
+                       100 nA    30 nA     10 nA     (mV)      (us)     error     low     high    (us)      peak
+                       to 1 uA   (%)       (%)                          (%)       (%)     (%)               (%)
                        (%)
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========
-ss_m20C_1v32           1.89      0.38      0.79      66.2      11.5     0.63      6.05    3.31    10.05
-ff_85C_1v08            1.67      5.66      21.2      -129.3    5.3      0.49      6.39    3.01    14.69
-ss_85C_1v08            1.26      1.33      3.37      -3.0      11.1     0.23      5.81    3.54    14.31
-ss_m20C_1v08_bcs       1.90      0.33      0.62      58.7      13.9     0.64      5.57    3.75    10.07
-ff_85C_1v32_wcs        1.82      5.82      20.8      -240.4    5.3      0.64      6.92    2.52    14.65
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========
+=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
+ss_m20C_1v32           1.88      0.39      0.79      66.2      32.6     0.65      6.05    3.31    10.05     1.95
+ff_85C_1v08            1.68      5.70      21.3      -129.3    8.4      0.50      6.39    3.00    14.69     0.92
+ss_85C_1v08            1.26      1.34      3.42      -3.0      20.8     0.23      5.81    3.53    14.31     0.96
+ss_m20C_1v08_bcs       1.90      0.33      0.62      57.7      25.0     0.64      5.57    3.75    10.05     2.54
+ff_85C_1v32_wcs        1.84      5.89      21.0      -240.4    16.5     0.64      6.92    2.49    14.65     0.84
+=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
 
-The start-up figures are after a 10 us ramp. After a 1 ms ramp Iout was within 1 % at
-the end of the ramp at every crossing, and the bias ended within 0.001 % of its running
-value. During a 10 us ramp Iout peaks 79 to 213 % above its final value before it
-settles (peak_pct), and 2.4 to 7.3 % during a 1 ms ramp; the review finding D1 in
-``design_review.rst`` has the cause. The window margins are nominal (no mismatch). Every
+The start-up time is after a 10 us ramp, and after a 1 ms ramp it is zero at every
+crossing. The start-up peak is Iout's largest value above its final value from the moment
+VDD reaches 1.08 V, over 10 us and 1 ms ramps at 0 and 45 degrees (the startup_peak row's
+figure, at most 4 %). The start-up now includes the ready delay, which is why it is longer
+than the 5 to 14 us of the revision before the power-down circuits. The final error is the
+startup_final_error row's figure. The window margins are nominal (no mismatch). Every
 block worked at every crossing, the comparator decided both references the right way
-round, and every locked row that these benches hold was met.
+round, and every locked row that these benches hold was met. The power-down figures at
+the crossings are in the datasheet.
 
 The headroom bench reads negative at three crossings. On the two fast, hot ones the
 least device is the return diode's cascode XMNC at 45 degrees. There Q lies above the
@@ -52,10 +53,13 @@ one (it reads -237 mV at the fast corner of CI as well, where no row judges head
 On ss, 85 C, 1.08 V the pin diode XMPD is 3 mV short of saturation at 0 degrees. Its
 copy XMPO shares its drain level through the equal cascodes, so the pair still matches,
 and the error there is 1.26 %. The headroom row's own corner, ss, -20 C, 1.08 V, reads
-67.3 mV. These are listed in ``signoff/pending``.
+64.4 mV in the final sign-off run. These are listed in ``signoff/pending``.
 
-With the passives at bcs on the slow, cold corner the headroom is 58.7 mV against
-67.3 mV with wcs, and the least device is the pin cascode XMPC at 0 degrees in both. We
+With the passives at bcs on the slow, cold corner the headroom is 57.7 mV against
+64.4 mV with wcs. In the final sign-off run the least device at wcs is the IOUT_PAD
+copy's cascode XMCB at 90 degrees, which now sits behind its output gate; the crossing
+run's least device was not kept. Before the power-down circuits the least device was the
+pin cascode XMPC at 0 degrees in both. We
 traced it on the revision before the drain-level changes, where the margins were 29.0 and
 37.6 mV. The rppd resistor of the beta multiplier is lower at bcs, so the bias current
 was 86.4 nA against 70.9 nA, VBCI sat 8.7 mV lower (the thick-oxide diode at 22 % more
@@ -63,5 +67,5 @@ current), the copy's drain A followed it by 8.6 mV, and XMPC lost that much VSD 
 against 139.5 mV) above the return diode, whose level did not move.
 
 The slow, cold corner of CI stays the hardest case for the error (1.99 %), and the fast,
-hot one for the error at 30 nA (5.92 %). The error at 10 nA is only a stretch row at the
+hot one for the error at 30 nA (5.99 %). The error at 10 nA is only a stretch row at the
 typical corner.

@@ -340,8 +340,9 @@ which no row judges, the largest error is 1.71 %, 2.52 % and 0.70 % at tt, ss an
 Curves
 ------
 
-The plots come from ``make plots``, which runs the benches named under each picture with
-``signoff sim`` and draws them with ``scripts/plot_datasheet.py``. The transistor points
+The plots come from ``make plots`` on this revision, which runs the benches named under
+each picture with ``signoff sim`` and draws them with ``scripts/plot_datasheet.py``, except
+the dynamic error below. The transistor points
 have the extracted core, and the lines are the model.
 
 .. image:: error_amplitude.png
@@ -366,7 +367,8 @@ run briefly high. The design notes trace it, with the mends we tried.
 .. image:: dynamic_error.png
 
 Peak dynamic error against turning rate at 100 nA, 300 nA and 1 uA on the three corners
-(``make dynamic``, dynamic bench): Iout's error while turning less its static error at the
+(``make dynamic``, dynamic bench, run on the revision before the power-down circuits and
+not run again since): Iout's error while turning less its static error at the
 same angle. "From rest" starts on the 0 degree axis with channel 2 idle and turns to 90
 degrees; "through an axis" turns from 45 to -45 degrees, so channel 2 falls to zero and
 rises again, as an encoder turning steadily delivers it. At 83k rpm (the function bench's
@@ -379,7 +381,7 @@ lower and the error from rest grows.
 
 Iout after amplitude steps at 45 degrees from 1 uA to 100 nA, up to 1.4 uA, down to
 100 nA and back to 1 uA, on the three corners (settling bench). The slowest settling,
-14.7 us to 1 %, is the fall to 100 nA on the fast, hot corner, where the return line's
+14.65 us to 1 %, is the fall to 100 nA on the fast, hot corner, where the return line's
 gate capacitance sets the slowest pole. The falls from 1.4 uA take 0.1 us longer than
 those from 1 uA, the rises 2 to 3 us, and no step overshoots.
 
@@ -573,9 +575,9 @@ degrees and prints gap_pct, the largest difference over 30 nA to 1 uA in percent
      - 0.5 %
      - 1.6 %
    * - gap to the transistors, 30 nA to 1 uA, of 1 uA
-     - 0.067 %
-     - 0.031 %
-     - 0.165 %
+     - 0.066 %
+     - 0.030 %
+     - 0.163 %
    * - sigma at 300 nA and 45 degrees
      - 0.80 %
      - 0.94 %
@@ -585,8 +587,8 @@ degrees and prints gap_pct, the largest difference over 30 nA to 1 uA in percent
      - 0.7 pA
      - 39 pA
 
-The tt column is from the sign-off run above, and the ss and ff columns from the model
-bench at those corners in ``make plots`` (its surface step), which also writes the model's
+The tt column is from the final sign-off run, and the ss and ff columns from the model
+bench at those corners in ``make plots`` on this revision (its surface step), which also writes the model's
 whole error surface over 0 to 90 degrees and 10 nA to 1.4 uA to ``error_surface.txt``.
 
 Loop devices at the extremes

@@ -303,8 +303,8 @@ Review of the built specification
 
 R22 to R29 come from a reading of the built specification and of the plan extended
 beyond it (margins, three-input channel, power-down, views). The last column names the
-run that covers each. Figures are from the sign-off run recorded in the README, with the
-extracted core, unless the row says otherwise.
+run that covers each. Figures are from the sign-off run of the revision that answered
+each finding, with the extracted core, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +425,7 @@ column are theirs. The last two columns give the project's response and figures.
      - serious (target)
      - Not taken. More fingers at the same L raise M0's W/L to 40, which puts M0 near 2 UT
        of VSD at 21 nA on ff and adds about 5 % at 30 nA there (row limit 8 %, now
-       5.92 %). The reader found a longer L adds 2 % of systematic error. A uniformly
+       5.99 % in the final sign-off run). The reader found a longer L adds 2 % of systematic error. A uniformly
        larger core (1.78 times) lowered the sigma from 1.07 to 0.97 % but not the margin
        and cost 0.8 us of settling (design notes).
      - window rows; target in ``signoff/pending``
@@ -458,15 +458,15 @@ column are theirs. The last two columns give the project's response and figures.
      - They leave saturation on purpose where their diode's drain would lie above the
        copy's, and the diode is then a plain one. The headroom bench keeps judging them and
        says so. At 1.4 uA, 0, 45 and 90 degrees on ss every judged device is saturated
-       (67.3 mV). On tt and ff, and at the fast crossings, XMNC is in triode at 1.4 uA
+       (64.4 mV in the final sign-off run). On tt and ff, and at the fast crossings, XMNC is in triode at 1.4 uA
        (doc/crossings.rst).
      - headroom row at ss (met); crossings
    * - D8
      - XMC0 in triode at 10 nA on ff draws 130 pA of gate current, +0.6 % at 10 nA and
        +0.16 % at 30 nA.
      - minor
-     - Accepted. The 10 nA stretch row is judged at tt (1.41 %), and 30 nA on ff reads
-       5.92 % against 8 %.
+     - Accepted. The 10 nA stretch row is judged at tt (1.43 % in the final sign-off run), and 30 nA on ff reads
+       5.99 % against 8 % in the final sign-off run.
      - magnitude rows
    * - D9
      - The pin sits 0.578 V below VDD at 1.4 uA on ss, not 0.52 V.

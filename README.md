@@ -131,8 +131,8 @@ best figure.
 The model (`model/`, numpy and scipy) computes the error curve from the translinear loop
 with the circuit's own non-idealities, each taken from block simulations at the bench's
 corner, and runs as the command bench `model`. Its curve follows the transistors within
-0.067 % of 1 uA at the typical corner (the locked row), and within 0.031 % and 0.165 % at
-ss and ff in the `make plots` runs. It also prints the mismatch sigma term by term at
+0.066 % of 1 uA at the typical corner (the locked row), and within 0.030 % and 0.163 % at
+ss and ff in the `make plots` runs of this revision. It also prints the mismatch sigma term by term at
 300 nA and for both window margins at codes 0 and 3. `make surface` writes the model's
 full error surface over 0 to 90 degrees and 10 nA to 1.4 uA at the three corners to
 `doc/error_surface.txt`.
