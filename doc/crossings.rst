@@ -23,18 +23,18 @@ ff_85C_1v32_wcs        ff       85     1.32         wcs     passives against the
 
 Figures, one run each of ``make crossings`` on this revision:
 
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
-corner                 error     error     error     headroom  start-up final     window  window  settling  start-up
-                       100 nA    30 nA     10 nA     (mV)      (us)     error     low     high    (us)      peak
-                       to 1 uA   (%)       (%)                          (%)       (%)     (%)               (%)
+=====================  ========  ========  ========  ========  ========  ========  ======  ======  ========  ========
+corner                 error     error     error     headroom  start-up  final     window  window  settling  start-up
+                       100 nA    30 nA     10 nA     (mV)      (us)      error     low     high    (us)      peak
+                       to 1 uA   (%)       (%)                           (%)       (%)     (%)               (%)
                        (%)
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
-ss_m20C_1v32           1.88      0.39      0.79      66.2      32.6     0.65      6.05    3.31    10.05     1.95
-ff_85C_1v08            1.68      5.70      21.3      -129.3    8.4      0.50      6.39    3.00    14.69     0.92
-ss_85C_1v08            1.26      1.34      3.42      -3.0      20.8     0.23      5.81    3.53    14.31     0.96
-ss_m20C_1v08_bcs       1.90      0.33      0.62      57.7      25.0     0.64      5.57    3.75    10.05     2.54
-ff_85C_1v32_wcs        1.84      5.89      21.0      -240.4    16.5     0.64      6.92    2.49    14.65     0.84
-=====================  ========  ========  ========  ========  =======  ========  ======  ======  ========  ========
+=====================  ========  ========  ========  ========  ========  ========  ======  ======  ========  ========
+ss_m20C_1v32           1.88      0.39      0.79      66.2      32.6      0.65      6.05    3.31    10.05     1.95
+ff_85C_1v08            1.68      5.70      21.3      -129.3    8.4       0.50      6.39    3.00    14.69     0.92
+ss_85C_1v08            1.26      1.34      3.42      -3.0      20.8      0.23      5.81    3.53    14.31     0.96
+ss_m20C_1v08_bcs       1.90      0.33      0.62      57.7      25.0      0.64      5.57    3.75    10.05     2.54
+ff_85C_1v32_wcs        1.84      5.89      21.0      -240.4    16.5      0.64      6.92    2.49    14.65     0.84
+=====================  ========  ========  ========  ========  ========  ========  ======  ======  ========  ========
 
 The start-up time is after a 10 us ramp, and after a 1 ms ramp it is zero at every
 crossing. The start-up peak is Iout's largest value above its final value from the moment

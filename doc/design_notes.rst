@@ -303,7 +303,7 @@ it, so that no new slow node appears.
   and Iout read 22 uA. It is DM0 now.
 * The pin diode drains through a copy of the pin cascode (XMPCD), with its gate taken at
   the pin. With 10u/1u cascodes the 30 nA error on ff rose to 6.21 %, because a cascode in
-  triode at |VGS| 0.38 V draws about 25 pA of gate current from each side. 5u/0.5u gave
+  triode at a gate-source voltage of 0.38 V (magnitude) draws about 25 pA of gate current from each side. 5u/0.5u gave
   6.04 % and 2.5u/0.25u gives 5.98 %. The shorter cascodes also raised the copy's drain,
   and the headroom went from 37.6 to 67.3 mV.
 * The return diode drains through an hv cascode (XMNC) whose gate line VBCR comes from a
