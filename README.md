@@ -175,10 +175,11 @@ crossings` runs the crossings of `doc/crossings.rst`, and `make lock` copies the
 limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. On this revision one run on a clean clone with an empty HOME took
-5 min 7 s in all, 297 s of it up to the end of the sign-off, on the 8-core machine of
-the session that made it. Both configurations ended in SIGNOFF PASS, and its figures
-equal those in the table above to the digits shown.
+and runs `make test`. One run on a clean clone of this revision's code (commit ffb812d,
+whose later commits change only documents) with an empty HOME took 17 min 17 s in all,
+1028 s of it up to the end of the sign-off, on the 8-core machine of the session that
+made it. Both configurations ended in SIGNOFF PASS, and its `spec/values.csv` equals that
+of the final sign-off run line for line.
 
 ## Pins
 
