@@ -43,9 +43,9 @@ XMNK VBL VBL VSS VSS sg13_lv_nmos w=9u l=10u
 * XMSU is a 70 nA pull-up, off in power-down. XMSD overrides it once VBL comes up. At 9u/2u
 * it sank no more than XMSU on the slow, cold corner at 1.32 V, where DET rose to 0.64 V
 * and cleared READY, so it is four times that. While DET is high XMSI drives REF, which
-* starts the loop. Running,
-* XMSI sits at VGS = -0.6 V. Its drain is PDN rather than VDD, so in power-down it holds
-* no voltage across its channel (at full VDS it leaks 12 nA on the fast, hot corner).
+* starts the loop. Running, XMSI sits at VGS = -0.6 V. Its drain is PDN rather than VDD,
+* so in power-down it holds no voltage across its channel (at full VDS it leaks 12 nA on
+* the fast, hot corner).
 XMSU DET PD VDD VDD sg13_lv_pmos w=0.15u l=80u
 XMSD DET VBL VSS VSS sg13_lv_nmos w=36u l=2u ng=4
 XMSI PDN DET REF VSS sg13_lv_nmos w=1u l=1u
@@ -126,8 +126,8 @@ XKR VBCR PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 * ready delay
 * DLY charges from a quarter unit once the detector has fallen and PD is low, and either
 * discharges it at once. XRI1 holds RDYN against a quarter unit until DLY comes within one
-* PMOS threshold of VDD, which is lowest where the unit current is lowest, so the delay
-* spreads far less over the corners than the PTAT unit does. It covers the channels'
+* PMOS threshold of VDD. That threshold is lowest where the unit current is highest, so
+* the delay spreads far less over the corners than the PTAT unit does. It covers the channels'
 * recovery after power-up or wake.
 XDC DLY VBP VDD VDD sg13_lv_pmos w=1u l=10u
 XDD DLY DET VSS VSS sg13_hv_nmos w=1u l=0.5u

@@ -466,9 +466,11 @@ The first full sign-off after these circuits went in failed in three places:
   start-up detector and the ready delay their levels as well brought it back.
 * In the run after that, one ss sample at code 0 was refused by the bench's own check that
   the high margin has settled to 0.01 % over its last 10 us. Its high margin is about
-  0.05 %, so the comparator's node sits at balance and drifts for hundreds of us (0.62 to
-  0.58 V from 41 to 200 us), and the ratio moves by about 0.05 % in 10 us. The check is now
-  0.1 %, a tenth of the margins' sigma.
+  0.04 %, so the comparator's node sits at balance and drifts for hundreds of us (0.62 to
+  0.58 V from 41 to 200 us), and at 41 us the ratio still moves by 0.05 % in 10 us. We
+  first widened the check to 0.1 %, which eased a gate, and took that back: a sample that
+  has not settled at 41 us is now run again to 121 us and read there, against the same
+  0.01 %. This sample settles there with a high margin of 0.037 %.
 
 The review of these circuits (design review, P2) proposed turning the dumps off in
 power-down, so that an open gate would not see the output's voltage. We tried it, and
