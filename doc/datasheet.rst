@@ -122,7 +122,7 @@ Performance
 
 Every figure below comes from the final sign-off run of this revision, one run of
 ``signoff run signoff/ditvecmag.toml`` that ended in SIGNOFF PASS (its spec step took
-1112 s on an 8-core machine). The table is written by ``scripts/readme_results.py`` from
+868 s on an 8-core machine). The table is written by ``scripts/readme_results.py`` from
 that run's ``spec/values.csv`` and gives the worst value at each corner. Analog figures
 come from the whole circuit in ngspice with the drawn core extracted (capacitance only,
 from Magic) and the other blocks as schematics with estimated wire loads, which the
@@ -320,7 +320,7 @@ the project's rows, not the specification's.
      - met
    * - own: view's settling against the transistors' (view_settling)
      - at most 30 %, tt
-     - 0.2 %
+     - 0.17 %
      -
      -
      - met

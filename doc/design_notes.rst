@@ -472,6 +472,12 @@ The first full sign-off after these circuits went in failed in three places:
   has not settled at 41 us is now run again to 121 us and read there, against the same
   0.01 %. This sample settles there with a high margin of 0.037 %.
 
+* The power-down bench stopped with too small a time step on the pad's protection diodes
+  at READY, first on one tt run at a maximum step of 200 ns and then on another at 100 ns,
+  and the peak read there moved with the step (1.2 % at 200 ns against 0.12 % at 100 ns
+  in one run). The bench now takes at most 50 ns, and every run of the final sign-off
+  completes.
+
 The review of these circuits (design review, P2) proposed turning the dumps off in
 power-down, so that an open gate would not see the output's voltage. We tried it, and
 the parked copies' own leakage (about 1 nA on the fast, hot corner) then reached IOUT

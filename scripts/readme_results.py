@@ -77,7 +77,7 @@ LINES = [
     Line("wake from PD to within 1 % at 100 nA", ("pd_wake",), decimals=1),
     Line("Iout above its final value after two PD releases, 100 nA and 1 uA, 0 and 45 degrees", ("pd_wake_peak",)),
     Line("view against the transistors, of 1 uA", ("view_agreement",), decimals=3),
-    Line("view's settling against the transistors'", ("view_settling",), decimals=1),
+    Line("view's settling against the transistors'", ("view_settling",)),
 ]
 
 

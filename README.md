@@ -88,7 +88,7 @@ and the same script writes the datasheet's table.
 | own: wake from PD to within 1 % at 100 nA (pd_wake) | at most 50 us | 32.6 us | 34.6 us | 29.0 us | met |
 | own: Iout above its final value after two PD releases, 100 nA and 1 uA, 0 and 45 degrees (pd_wake_peak) | at most 4 % | 1.43 % | 2.51 % | 0.79 % | met |
 | own: view against the transistors, of 1 uA (view_agreement) | at most 0.5 %, tt | 0.010 % | | | met |
-| own: view's settling against the transistors' (view_settling) | at most 30 %, tt | 0.2 % | | | met |
+| own: view's settling against the transistors' (view_settling) | at most 30 %, tt | 0.17 % | | | met |
 
 <!-- end of the results table -->
 
@@ -102,10 +102,12 @@ PD (asserted high) parks the macro and draws 3.48 nA at tt and at most 103.5 nA 
 85 C) with 1 uA in each channel. At power-up and at every release of PD the copies of M0
 conduct into dumps until a ready delay has passed, so Iout rises once to its final value:
 its largest value above the final one is 2.14 % after a supply ramp and 2.51 % after a
-PD release, and the wake takes 29.04 to 34.63 us at 100 nA (final sign-off run). As PD
+PD release, and the wake takes 29.04 to 34.63 us at 100 nA (final sign-off run, schematic
+with the extracted core). As PD
 rises, IOUT carries a spike of about 70 nA for 40 to 80 ns, which no row judges and which
 stands in `signoff/pending`. A behavioural view in Verilog-A (`views/ditvecmag.va`, built
-by `make view`) agrees with the transistors within 0.0101 % of 1 uA at tt, and an xschem
+by `make view`) agrees with the transistors (extracted core) within 0.0101 % of 1 uA at tt
+in the view bench of the final sign-off run, and an xschem
 symbol (`views/ditvecmag.sym`) places the macro in a schematic. The datasheet describes
 both.
 
