@@ -177,11 +177,10 @@ crossings` runs the crossings of `doc/crossings.rst`, and `make lock` copies the
 limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. One run on a clean clone of this revision's code (commit ffb812d,
-whose later commits change only documents) with an empty HOME took 17 min 17 s in all,
-1028 s of it up to the end of the sign-off, on the 8-core machine of the session that
-made it. Both configurations ended in SIGNOFF PASS, and its `spec/values.csv` equals that
-of the final sign-off run line for line.
+and runs `make test`. One run on a clean clone of commit b112745 with an empty HOME took
+13 min 57 s in all, 829 s of it up to the end of the sign-off, on the 8-core machine of the
+session that made it. Both configurations ended in SIGNOFF PASS, and its
+`spec/values.csv` equals that of the final sign-off run line for line.
 
 ## Pins
 
