@@ -6,19 +6,21 @@ vdd vdd 0 {vdd}
 i1 ch1 0 dc 0
 i2 ch2 0 dc 0
 
-* tester: 100 kHz clock, reset released and both enables raised at 20 us
+* tester: 100 kHz clock, reset released and the enables of channels 1 and 2 raised at 20 us
 vclk clk 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 vrst rst_n 0 pwl(0 0 20u 0 20.001u {vdd})
-ven1 en1 0 pwl(0 0 20u 0 20.001u {vdd})
-ven2 en2 0 pwl(0 0 20u 0 20.001u {vdd})
+vten1 tester_en1 0 pwl(0 0 20u 0 20.001u {vdd})
+vten2 tester_en2 0 pwl(0 0 20u 0 20.001u {vdd})
+vten3 tester_en3 0 0
 vpd pd 0 0
 
-* sequencer, inputs then outputs in declaration order, D MSB first
-aadc [clk rst_n en1 en2 pd cmp] [clk_d rst_n_d en1_d en2_d pd_d cmp_d] to_digital
+* sequencer, inputs then outputs in declaration order, buses MSB first
+* Its steers drive the DAC's enables EN1 to EN3 (EN3 is held low by the fixture).
+aadc [clk rst_n tester_en1 tester_en2 tester_en3 pd cmp] [clk_d rst_n_d en1_d en2_d en3_d pd_d cmp_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-aseq [clk_d rst_n_d en1_d en2_d pd_d cmp_d] [d1_d d0_d sel_hi_d cmp_en_d pass_d done_d] null sequencer
+aseq [clk_d rst_n_d en1_d en2_d en3_d pd_d cmp_d] [d1_d d0_d sel_hi_d cmp_en_d steer3_d steer2_d steer1_d pass_d done_d] null sequencer
 .model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_sequencer.vvp"])
-adac [d1_d d0_d sel_hi_d cmp_en_d pass_d done_d] [d1 d0 sel_hi cmp_en pass done] to_analog
+adac [d1_d d0_d sel_hi_d cmp_en_d steer2_d steer1_d pass_d done_d] [d1 d0 sel_hi cmp_en en2 en1 pass done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 cpass pass 0 5f
 cdone done 0 5f

@@ -3,7 +3,10 @@
 .include ../cells/tlcore.sp
 
 vdd vdd 0 {vdd}
-xcore vdd q1 q2 dc o1 o2 o3 n0 n0 tlcore
+xcore vdd q1 q2 q3 dc o1 o2 o3 n0 n0 tlcore
+
+* third input idle: Q3 tied to VDD, which holds MC3 off and sinks nothing from Q3
+vmeas3 q3 vdd 0
 
 * test currents sunk at Q1 and Q2 through 1 GOhm and 0.5 pF, measured at the ports
 vmeas1 q1 ch1 0
@@ -31,7 +34,7 @@ foreach amp 3e-8 5e-8 1e-7 2e-7 5e-7 1e-6
   alter i2 dc = $&each
   op
   let err = 100*abs(i(vmeasout)/sqrt(i(vmeas1)^2 + i(vmeas2)^2) - 1)
-  echo "point $amp iout $&i(vmeasout) err $&err"
+  echo "point $amp iout $&i(vmeasout) i3 $&i(vmeas3) err $&err"
   if err > $emax
     set emax = $&err
   end

@@ -3,13 +3,15 @@
 * Junction areas come from the kits' subcircuits, and wire loads are estimated as about
 * 400 um of Metal1/Metal2 on the shared lines and 100 um on each output, at 0.1 fF/um.
 
-.subckt testdac VDD VSS VBN EN1 EN2 D0 D1 SEL_HI IN1 IN2 IREF PD
+.subckt testdac VDD VSS VBN EN1 EN2 EN3 D0 D1 SEL_HI IN1 IN2 IN3 IREF PD
 
 * input buffers
 Xb1 VDD VSS EN1 EN1N testdac_inv
 Xb2 VDD VSS EN1N E1 testdac_inv
 Xb3 VDD VSS EN2 EN2N testdac_inv
 Xb4 VDD VSS EN2N E2 testdac_inv
+Xb11 VDD VSS EN3 EN3N testdac_inv
+Xb12 VDD VSS EN3N E3 testdac_inv
 Xb5 VDD VSS D0 B0N testdac_inv
 Xb6 VDD VSS B0N B0 testdac_inv
 Xb7 VDD VSS D1 B1N testdac_inv
@@ -17,19 +19,36 @@ Xb8 VDD VSS B1N B1 testdac_inv
 Xb9 VDD VSS SEL_HI HIN testdac_inv
 Xb10 VDD VSS HIN HI testdac_inv
 
-* group selects, active low
-* A group steers its current to the output or to VDD while its channel is enabled, so a
-* code change moves no unit off its operating point and the gate line stays quiet.
-Xs1 VDD VSS E1 B0 S1B0N testdac_nand2
-Xs2 VDD VSS E1 B0N S1D0N testdac_nand2
-Xs3 VDD VSS E1 B1 S1B1N testdac_nand2
-Xs4 VDD VSS E1 B1N S1D1N testdac_nand2
-Xs5 VDD VSS E2 B0 S2B0N testdac_nand2
-Xs6 VDD VSS E2 B0N S2D0N testdac_nand2
-Xs7 VDD VSS E2 B1 S2B1N testdac_nand2
-Xs8 VDD VSS E2 B1N S2D1N testdac_nand2
-Xt1 VDD VSS E1 E2 TMN testdac_nand2
-Xt2 VDD VSS TMN TM testdac_inv
+* test mode on exactly two enables
+* With all three high Iout would be sqrt(3) times Itest, above the high reference, and a
+* lone enable must steer nothing, so every other pattern keeps the groups and the
+* reference off.
+Xp1 VDD VSS E1 E2 EN3N P12N testdac_nand3
+Xp2 VDD VSS E1 EN2N E3 P13N testdac_nand3
+Xp3 VDD VSS EN1N E2 E3 P23N testdac_nand3
+Xt1 VDD VSS P12N P13N P23N TM testdac_nand3
+Xt2 VDD VSS TM TMN testdac_inv
+
+* channel group selects, active low
+* Group A serves IN1, and IN3 for the pair 2-3; group B serves IN2, and IN3 for the pair
+* 1-3. A group steers its current to a pin or to VDD while test mode is on, so a code
+* change moves no unit off its operating point and the gate line stays quiet.
+Xs1 VDD VSS TM B0 E1 A1B0N testdac_nand3
+Xs2 VDD VSS TM B0 EN1N A3B0N testdac_nand3
+Xs3 VDD VSS TM B0N SAD0N testdac_nand2
+Xs4 VDD VSS TM B1 E1 A1B1N testdac_nand3
+Xs5 VDD VSS TM B1 EN1N A3B1N testdac_nand3
+Xs6 VDD VSS TM B1N SAD1N testdac_nand2
+Xs7 VDD VSS TM E1 A1N testdac_nand2
+Xs8 VDD VSS TM EN1N A3N testdac_nand2
+Xs21 VDD VSS TM B0 E2 B2B0N testdac_nand3
+Xs22 VDD VSS TM B0 EN2N B3B0N testdac_nand3
+Xs24 VDD VSS TM B1 E2 B2B1N testdac_nand3
+Xs25 VDD VSS TM B1 EN2N B3B1N testdac_nand3
+Xs27 VDD VSS TM E2 B2N testdac_nand2
+Xs28 VDD VSS TM EN2N B3N testdac_nand2
+
+* reference selects
 Xs9 VDD VSS TM B0 SRB0N testdac_nand2
 Xs10 VDD VSS TM B0N SRD0N testdac_nand2
 Xs11 VDD VSS TM B1 SRB1N testdac_nand2
@@ -73,21 +92,21 @@ XKPL PL PDN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XKG G PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 XKC CAS PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* IN1: 1, 2 and 4 units
-Xd11 VDD VSS CAS EN1N VDD G1A1 G1B1 testdac_drive
-Xu11 IN1 VDD G1A1 G1B1 G CAS VSS testdac_cells n=23 nc=2
-Xd12 VDD VSS CAS S1B0N S1D0N G1A2 G1B2 testdac_drive
-Xu12 IN1 VDD G1A2 G1B2 G CAS VSS testdac_cells n=46 nc=4
-Xd14 VDD VSS CAS S1B1N S1D1N G1A4 G1B4 testdac_drive
-Xu14 IN1 VDD G1A4 G1B4 G CAS VSS testdac_cells n=92 nc=8
+* group A into IN1 or IN3: 1, 2 and 4 units
+Xd11 VDD VSS CAS A1N A3N VDD G1A1 G1C1 G1B1 testdac_drive3
+Xu11 IN1 IN3 VDD G1A1 G1C1 G1B1 G CAS VSS testdac_cells3 n=23 nc=2
+Xd12 VDD VSS CAS A1B0N A3B0N SAD0N G1A2 G1C2 G1B2 testdac_drive3
+Xu12 IN1 IN3 VDD G1A2 G1C2 G1B2 G CAS VSS testdac_cells3 n=46 nc=4
+Xd14 VDD VSS CAS A1B1N A3B1N SAD1N G1A4 G1C4 G1B4 testdac_drive3
+Xu14 IN1 IN3 VDD G1A4 G1C4 G1B4 G CAS VSS testdac_cells3 n=92 nc=8
 
-* IN2
-Xd21 VDD VSS CAS EN2N VDD G2A1 G2B1 testdac_drive
-Xu21 IN2 VDD G2A1 G2B1 G CAS VSS testdac_cells n=23 nc=2
-Xd22 VDD VSS CAS S2B0N S2D0N G2A2 G2B2 testdac_drive
-Xu22 IN2 VDD G2A2 G2B2 G CAS VSS testdac_cells n=46 nc=4
-Xd24 VDD VSS CAS S2B1N S2D1N G2A4 G2B4 testdac_drive
-Xu24 IN2 VDD G2A4 G2B4 G CAS VSS testdac_cells n=92 nc=8
+* group B into IN2 or IN3
+Xd21 VDD VSS CAS B2N B3N VDD G2A1 G2C1 G2B1 testdac_drive3
+Xu21 IN2 IN3 VDD G2A1 G2C1 G2B1 G CAS VSS testdac_cells3 n=23 nc=2
+Xd22 VDD VSS CAS B2B0N B3B0N SAD0N G2A2 G2C2 G2B2 testdac_drive3
+Xu22 IN2 IN3 VDD G2A2 G2C2 G2B2 G CAS VSS testdac_cells3 n=46 nc=4
+Xd24 VDD VSS CAS B2B1N B3B1N SAD1N G2A4 G2C4 G2B4 testdac_drive3
+Xu24 IN2 IN3 VDD G2A4 G2C4 G2B4 G CAS VSS testdac_cells3 n=92 nc=8
 
 * low reference, 31 cells for every 23 of the test current (1.348)
 Xdr1 VDD VSS CAS TMN VDD GRA1 GRB1 testdac_drive
@@ -111,6 +130,7 @@ CCAS CAS 0 40f
 CPL PL 0 10f
 CIN1 IN1 0 10f
 CIN2 IN2 0 10f
+CIN3 IN3 0 10f
 CIREF IREF 0 10f
 
 .ends testdac
@@ -127,6 +147,14 @@ XmA OUT GA S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
 XmB DUMP GB S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
 .ends testdac_cells
 
+* channel group of unit cells, with a second output cascode into IN3
+.subckt testdac_cells3 OUT OUT3 DUMP GA GC GB G CAS VSS n=23 nc=2
+XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=120u ng={n}
+XmA OUT GA S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
+XmC OUT3 GC S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
+XmB DUMP GB S VSS sg13_hv_nmos w={nc*2u} l=2u ng={nc}
+.ends testdac_cells3
+
 * cascode gate drivers, CAS when the select is low, VSS otherwise
 * The pull-downs are hv NMOS because an off lv NMOS would draw tens of nA from CAS on the
 * fast, hot corner.
@@ -136,6 +164,15 @@ XnA GA SAN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XpB GB SBN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
 XnB GB SBN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends testdac_drive
+
+.subckt testdac_drive3 VDD VSS CAS SAN SCN SBN GA GC GB
+XpA GA SAN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
+XnA GA SAN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XpC GC SCN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
+XnC GC SCN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XpB GB SBN CAS VDD sg13_lv_pmos w=0.3u l=0.13u
+XnB GB SBN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends testdac_drive3
 
 .subckt testdac_inv VDD VSS A Y
 XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -148,3 +185,12 @@ XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA Y A NX VSS sg13_lv_nmos w=1u l=0.13u
 XNB NX B VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends testdac_nand2
+
+.subckt testdac_nand3 VDD VSS A B C Y
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A NX VSS sg13_lv_nmos w=1.5u l=0.13u
+XNB NX B NY VSS sg13_lv_nmos w=1.5u l=0.13u
+XNC NY C VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends testdac_nand3

@@ -5,9 +5,19 @@ import numpy as np
 from scipy.optimize import brentq
 
 
-def ideal_vector_length(i1, i2):
-    """I0 = sqrt(I1^2 + I2^2), eq. 8.41."""
-    return np.hypot(i1, i2)
+def ideal_vector_length(currents):
+    """I0 = sqrt(sum of Ik^2), eq. 8.41 for any number of loops on one M0."""
+    return float(np.hypot.reduce(np.asarray(currents, dtype=float)))
+
+
+def loop_currents(currents):
+    """The loop currents as floats, refused unless each is finite and not negative and one
+    at least is positive."""
+    values = np.asarray(currents, dtype=float)
+    if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)) or np.any(values < 0) \
+            or not np.any(values > 0):
+        raise ValueError(f"loop currents must be finite, not negative and not all zero: {currents!r}")
+    return [float(v) for v in values]
 
 
 def mirror_gain(v_out, v_in, early):
@@ -23,28 +33,30 @@ def mc_gate_voltage(vsg_mb, vsg_ma, vsg_m0):
     return vsg_mb + vsg_ma - vsg_m0
 
 
-def core(i1, i2, device, vdd, v_dc, early_c, m0_vsg=None):
-    """I0 and VSG(M0) of the core for loop currents i1 and i2.
+def core(currents, device, vdd, v_dc, early_c, m0_vsg=None):
+    """I0 and VSG(M0) of the core for the loop currents, one loop a channel on the same M0.
 
-    I0 is the current at which MC1 and MC2 together carry exactly what M0 does
-    (I0 = IC1 + IC2, eq. 8.40). v_dc(i0) is the level of DC under its cascode, and
+    I0 is the current at which the MCk together carry exactly what M0 does
+    (I0 = sum of ICk, eq. 8.40). v_dc(i0) is the level of DC under its cascode, and
     early_c(i) the Early voltage of MC at its own current. m0_vsg(i0) is M0's VSG at
-    its own drain voltage, a plain diode's unless given.
+    its own drain voltage, a plain diode's unless given. A loop at zero current holds its
+    MC off and drops out.
     """
+    currents = loop_currents(currents)
     m0_vsg = m0_vsg or device.diode_vsg
-    diodes = [device.diode_vsg(current) if current > 0 else None for current in (i1, i2)]
+    diodes = [device.diode_vsg(current) if current > 0 else None for current in currents]
 
     def residual(i0):
         vsg_m0 = m0_vsg(i0)
         vsd_c = vdd - vsg_m0 - v_dc(i0)
         total = -i0
-        for current, vsg in zip((i1, i2), diodes):
+        for current, vsg in zip(currents, diodes):
             if vsg is not None:
                 vsg_c = mc_gate_voltage(vsg, vsg, vsg_m0)
                 total += device.current(vsg_c, vsd_c, early_c(current ** 2 / i0))
         return total
 
-    guess = ideal_vector_length(i1, i2)
+    guess = ideal_vector_length(currents)
     i0 = brentq(residual, 0.3 * guess, 3.0 * guess, xtol=guess * 1e-10)
     return i0, m0_vsg(i0)
 
@@ -66,22 +78,25 @@ def loop_mismatch(terms):
     return float(np.sqrt(np.sum(np.square(terms))))
 
 
-def vector_length_terms(angle, loop1, loop2, m0, copy, channel1, channel2):
-    """Each group's share of the relative sigma of Iout at one angle, M0 being in both loops
-    and the copy's reference.
+def vector_length_terms(currents, loops, m0, copy, channels):
+    """Each group's share of the relative sigma of Iout for loop currents in the given
+    proportion, M0 being in every loop and the copy's reference.
 
-    loop1 and loop2 hold the terms of MBk, MAk and MCk, m0 and copy those of M0 and MO1, and
-    channelk those of the pin pair and return of channel k, as (pin, return). With lambda
-    from eq. 8.36, I0^2 = I1^2 / lambda1 + I2^2 / lambda2, so ln I0 moves by -c^2/2
-    d(ln lambda1) - s^2/2 d(ln lambda2), and the copy adds M0's shift less that of MO1. M0
-    enters both loops against the copy, so its weight is 1 - (c^2 + s^2)/2 = 1/2 at every
-    angle. Each channel carries its whole gain error into I_k, with weight c^2 or s^2.
+    loops[k] holds the terms of MBk, MAk and MCk, m0 and copy those of M0 and MO1, and
+    channels[k] those of the pin pair and return of channel k, as (pin, return). With
+    lambda_k from eq. 8.36, I0^2 = sum of Ik^2 / lambda_k, so ln I0 moves by the sum of
+    -wk/2 d(ln lambda_k) with wk = Ik^2 / I0^2, and the copy adds M0's shift less that of
+    MO1. M0 enters every loop against the copy, so its weight is 1 - (sum of wk)/2 = 1/2 in
+    any direction. Each channel carries its whole gain error into Ik, with weight wk.
     """
-    c2, s2 = np.cos(angle) ** 2, np.sin(angle) ** 2
+    if not len(currents) == len(loops) == len(channels):
+        raise ValueError("one loop and one channel are needed for every current")
+    squares = np.square(loop_currents(currents))
+    weights = squares / np.sum(squares)
     return {
-        "pin pairs": float(np.hypot(c2 * channel1[0], s2 * channel2[0])),
-        "returns": float(np.hypot(c2 * channel1[1], s2 * channel2[1])),
-        "core loops": float(np.hypot(c2 / 2 * loop_mismatch(loop1), s2 / 2 * loop_mismatch(loop2))),
+        "pin pairs": float(np.hypot.reduce([w * c[0] for w, c in zip(weights, channels)])),
+        "returns": float(np.hypot.reduce([w * c[1] for w, c in zip(weights, channels)])),
+        "core loops": float(np.hypot.reduce([w / 2 * loop_mismatch(k) for w, k in zip(weights, loops)])),
         "M0": m0 / 2,
         "copy": float(copy),
     }
@@ -91,9 +106,9 @@ def quadrature(terms):
     return float(np.sqrt(np.sum(np.square(list(terms.values())))))
 
 
-def vector_length_sigma(angle, loop1, loop2, m0, copy, channel1, channel2):
-    """Relative sigma of Iout at one angle, the terms of vector_length_terms together."""
-    return quadrature(vector_length_terms(angle, loop1, loop2, m0, copy, channel1, channel2))
+def vector_length_sigma(currents, loops, m0, copy, channels):
+    """Relative sigma of Iout, the terms of vector_length_terms together."""
+    return quadrature(vector_length_terms(currents, loops, m0, copy, channels))
 
 
 def window_terms(path, cell, channel_cells, low_cells, added_cells):

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import bench, devices, spice, translinear  # noqa: E402
+from model import blocks, budget, circuit, devices, spice, transistors, translinear  # noqa: E402
 
 UT = devices.thermal_voltage(27.0)
 
@@ -24,7 +24,7 @@ def weak_inversion_device():
 def test_ideal_devices_give_the_vector_length(i1, i2):
     device = weak_inversion_device()
     vdd = 20.0
-    i0, vsg_m0 = translinear.core(i1, i2, device, vdd, lambda i: 0.0, lambda i: np.inf)
+    i0, vsg_m0 = translinear.core([i1, i2], device, vdd, lambda i: 0.0, lambda i: np.inf)
     out = translinear.output_copy(i0, vsg_m0, device, vdd, lambda i: 0.0, lambda i: np.inf)
     assert i0 == pytest.approx(np.hypot(i1, i2), rel=1e-7)
     assert out == pytest.approx(np.hypot(i1, i2), rel=1e-7)
@@ -66,18 +66,18 @@ def test_loop_mismatch_is_eq_8_37():
 
 def test_missing_lines_fail():
     with pytest.raises(spice.SimulationError):
-        bench.rows({"other": [[1.0, 2.0]]}, "diodes", 4)
+        blocks.rows({"other": [[1.0, 2.0]]}, "diodes", 4)
 
 
 def test_garbled_lines_fail():
     parsed = spice.parse("diodes 1e-9 0.9 0.8 0.2\ndiodes 2e-9 0.9 nan-ish\n")
     with pytest.raises(spice.SimulationError):
-        bench.rows(parsed, "diodes", 4)
+        blocks.rows(parsed, "diodes", 4)
 
 
 def test_curve_refuses_values_that_are_not_finite():
     with pytest.raises(spice.SimulationError):
-        bench.Curve([1e-9, 1e-8], [0.5, float("nan")])
+        blocks.Curve([1e-9, 1e-8], [0.5, float("nan")])
 
 
 def run_deck(tmp_path, monkeypatch, text):
@@ -138,18 +138,18 @@ def test_window_terms_carry_the_signal_path():
 
 def test_vector_length_terms_at_45_degrees():
     # only the pin pairs mismatch: each channel at weight 1/2, so p / sqrt(2) in all
-    terms = translinear.vector_length_terms(np.pi / 4, [0, 0, 0], [0, 0, 0], 0.0, 0.0,
-                                            (0.01, 0.0), (0.01, 0.0))
+    terms = translinear.vector_length_terms([1.0, 1.0], [[0, 0, 0]] * 2, 0.0, 0.0, [(0.01, 0.0)] * 2)
     assert terms["pin pairs"] == pytest.approx(0.01 / np.sqrt(2))
     assert terms["returns"] == 0.0
     # M0 at weight 1/2 and the copy in full, at any angle
-    terms = translinear.vector_length_terms(0.3, [0, 0, 0], [0, 0, 0], 0.004, 0.003, (0, 0), (0, 0))
+    currents = [np.cos(0.3), np.sin(0.3)]
+    terms = translinear.vector_length_terms(currents, [[0, 0, 0]] * 2, 0.004, 0.003, [(0, 0)] * 2)
     assert terms["M0"] == pytest.approx(0.002)
     assert terms["copy"] == pytest.approx(0.003)
 
 
-DAC = """.subckt testdac VDD VSS IN1 IREF
-Xu11 IN1 VDD GA GB G CAS VSS testdac_cells n=23 nc=2
+DAC = """.subckt testdac VDD VSS IN1 IN2 IN3 IREF
+Xu11 IN1 IN3 VDD GA GC GB G CAS VSS testdac_cells3 n=23 nc=2
 Xur1 IREF VDD GC GD G CAS VSS testdac_cells n=31 nc=3
 .ends testdac
 .subckt testdac_cells OUT DUMP GA GB G CAS VSS n=23 nc=2
@@ -159,12 +159,124 @@ XmU S G VSS VSS sg13_hv_nmos w={n*0.5u} l=120u ng={n}
 
 
 def test_dac_groups_and_cell_area_from_a_netlist():
-    assert bench.dac_groups(DAC) == [("xu11", "in1", 23), ("xur1", "iref", 31)]
-    assert bench.dac_cell_area_um2(DAC) == pytest.approx(60.0)
+    # a channel group of testdac_cells3 is named by its first output
+    assert blocks.dac_groups(DAC) == [("xu11", "in1", 23), ("xur1", "iref", 31)]
+    assert blocks.dac_cell_area_um2(DAC) == pytest.approx(60.0)
 
 
 def test_a_cell_width_that_cannot_be_read_fails():
     with pytest.raises(spice.SimulationError):
-        bench.dac_cell_area_um2(DAC.replace("w={n*0.5u}", "w=11.5u"))
+        blocks.dac_cell_area_um2(DAC.replace("w={n*0.5u}", "w=11.5u"))
     with pytest.raises(spice.SimulationError):
-        bench.dac_groups(DAC.replace(" n=23 nc=2\nXur1", " nc=2\nXur1"))
+        blocks.dac_groups(DAC.replace(" n=23 nc=2\nXur1", " nc=2\nXur1"))
+
+
+# three inputs on one M0
+
+@pytest.mark.parametrize("currents, length", [
+    ((2e-8, 3e-8, 6e-8), 7e-8),
+    ((1e-8, 4e-8, 8e-8), 9e-8),
+    ((2e-7, 1e-7, 2e-7), 3e-7),
+    ((0.0, 0.0, 5e-8), 5e-8),
+    ((1e-8, 2e-8, 2e-8, 4e-8), 5e-8),
+])
+def test_loops_on_one_m0_give_the_vector_length(currents, length):
+    device = weak_inversion_device()
+    vdd = 20.0
+    i0, vsg_m0 = translinear.core(currents, device, vdd, lambda i: 0.0, lambda i: np.inf)
+    out = translinear.output_copy(i0, vsg_m0, device, vdd, lambda i: 0.0, lambda i: np.inf)
+    assert i0 == pytest.approx(length, rel=1e-7)
+    assert out == pytest.approx(length, rel=1e-7)
+
+
+@pytest.mark.parametrize("currents", [
+    (1e-8, float("nan"), 2e-8), (1e-8, -2e-8, 2e-8), (0.0, 0.0, 0.0), (), ((1e-8, 2e-8), (3e-8, 4e-8)),
+])
+def test_garbled_loop_currents_fail(currents):
+    with pytest.raises(ValueError):
+        translinear.core(currents, weak_inversion_device(), 20.0, lambda i: 0.0, lambda i: np.inf)
+
+
+def flat(value):
+    return blocks.Curve([1e-12, 1e-3], [value, value])
+
+
+def ideal_parameters(leak_pins=(0.0, 0.0, 0.0), loop=None, sigma_loop=0.0):
+    """Block parameters of a circuit whose mirrors copy exactly and whose core is ideal."""
+    no_early = blocks.EarlyCurve([1e-12, 1e-3], [0.0, 0.0])
+    return blocks.Parameters(
+        vdd=20.0, loop=loop or weak_inversion_device(), pin_gm_id=flat(1.0), return_gm_id=flat(1.0),
+        v_in=flat(19.4), v_a=flat(19.0), v_r=flat(0.5), v_q=flat(1.0), v_ad=flat(19.0), v_qd=flat(1.0),
+        v_dc=flat(0.0), v_o1=flat(0.0), v_dm0=flat(0.0), early_pin=no_early, early_return=no_early,
+        early_mc=no_early, early_m0=no_early, early_mo=no_early, leak_pins=leak_pins, leak_out=0.0,
+        sigma_vt={"loop": sigma_loop, "pin": 0.0, "return": 0.0},
+        sigma_beta={"loop": 0.0, "pin": 0.0, "return": 0.0}, fit_error_pct=0.0)
+
+
+def test_signal_path_gives_the_three_input_length():
+    p = ideal_parameters()
+    assert circuit.output_current(p, [2e-8, 3e-8, 6e-8]) == pytest.approx(7e-8, rel=1e-6)
+    assert circuit.output_current(p, circuit.along_diagonal(3e-7, 3)) == pytest.approx(3e-7, rel=1e-6)
+
+
+def test_each_channel_keeps_its_own_pin_leakage():
+    # 10 nA on pin 3 alone: (2, 3, 5 + 1) gives 7, where any other pin would give 6.56 or 6.16
+    p = ideal_parameters(leak_pins=(0.0, 0.0, 1e-8))
+    assert circuit.output_current(p, [2e-8, 3e-8, 5e-8]) == pytest.approx(7e-8, rel=1e-6)
+
+
+def test_more_channels_than_pins_fail():
+    with pytest.raises(ValueError):
+        circuit.output_current(ideal_parameters(), [1e-8] * 4)
+
+
+def test_core_budget_is_eq_8_37_for_two_and_three_loops():
+    # every loop device and M0 at the same term t: with M0 in every loop the core gives
+    # sqrt(10)/4 t for two inputs at 45 degrees and sqrt(8)/4 t for three along (1, 1, 1)
+    t = 0.01
+    for count, factor in ((2, np.sqrt(10) / 4), (3, np.sqrt(8) / 4)):
+        terms = translinear.vector_length_terms([1.0] * count, [[t, t, t]] * count, t, 0.0,
+                                                [(0.0, 0.0)] * count)
+        assert np.hypot(terms["core loops"], terms["M0"]) == pytest.approx(factor * t)
+
+
+def test_channel_terms_along_1_1_1():
+    # each channel at weight 1/3, so p / sqrt(3) in all, and an idle channel adds nothing
+    terms = translinear.vector_length_terms([1.0] * 3, [[0, 0, 0]] * 3, 0.0, 0.0, [(0.01, 0.02)] * 3)
+    assert terms["pin pairs"] == pytest.approx(0.01 / np.sqrt(3))
+    assert terms["returns"] == pytest.approx(0.02 / np.sqrt(3))
+    terms = translinear.vector_length_terms([0.0, 1.0, 0.0], [[0, 0, 0]] * 3, 0.0, 0.0,
+                                            [(0.5, 0.5), (0.01, 0.0), (0.5, 0.5)])
+    assert terms["pin pairs"] == pytest.approx(0.01)
+    assert terms["returns"] == 0.0
+
+
+def test_a_budget_without_a_channel_for_every_current_fails():
+    with pytest.raises(ValueError):
+        translinear.vector_length_terms([1.0] * 3, [[0, 0, 0]] * 2, 0.0, 0.0, [(0.0, 0.0)] * 3)
+
+
+def test_path_budget_along_1_1_1():
+    # deep weak inversion, so every loop device has gm/ID = 1/(n UT) and the term t below:
+    # core loops t/2, M0 t/2 and the copy t give sqrt(3/2) t along (1, 1, 1), and
+    # sqrt(6)/4 t, t/2 and t give sqrt(26)/4 t at 45 degrees
+    loop = devices.Device(vt0=2.0, n=1.3, ispec=1e3, ut=UT)
+    sigma_loop = 1e-3
+    t = sigma_loop / (loop.n * UT)
+    p = ideal_parameters(loop=loop, sigma_loop=sigma_loop)
+    three = budget.path_terms(p, circuit.along_diagonal(3e-7, 3))
+    assert three["core loops"] == pytest.approx(t / 2, rel=1e-6)
+    assert budget.sigma_pct(p, circuit.along_diagonal(3e-7, 3)) == pytest.approx(100 * np.sqrt(1.5) * t, rel=1e-6)
+    assert budget.sigma_pct(p, circuit.at_angle(3e-7, 45.0)) == pytest.approx(100 * np.sqrt(26) / 4 * t, rel=1e-6)
+
+
+def test_three_input_points_are_read_with_every_channel():
+    lines = "".join(f"point3 {a:g} -{a / 3:g} -{a / 3:g} -{a / 3:g} {a:g}\n" for a in transistors.AMPLITUDES)
+    found = transistors.points(spice.parse(lines), "point3", 3)
+    assert found.shape == (len(transistors.AMPLITUDES), 5)
+    # a garbled value, a missing channel or a missing amplitude fails
+    for broken in (lines.replace("point3 3e-08 -1e-08", "point3 3e-08 -1e-0x"),
+                   "".join(" ".join(line.split()[:-2] + line.split()[-1:]) + "\n" for line in lines.splitlines()),
+                   "".join(lines.splitlines(keepends=True)[:-1])):
+        with pytest.raises(spice.SimulationError):
+            transistors.points(spice.parse(broken), "point3", 3)

@@ -1,10 +1,10 @@
 // ditvecmag behavioural view, fitted to the transistors at tt, 27 C, 1.2 V.
 //
 // We model what a chip-level simulation sees at the pins: each input pin as a PMOS diode
-// below VDD, Iout = sqrt(I1^2 + I2^2) with the typical static error curve, the signal
+// below VDD, Iout = sqrt(I1^2 + I2^2 + I3^2) with the typical static error curve, the signal
 // path's lag, the output compliance, the supply current, and power-down with the ready
-// delay after PD falls or after power-up. The self-test is not modelled: EN1, EN2, D0,
-// D1, SEL_HI and CMP_EN are high-impedance inputs that the view ignores, and CMP is held
+// delay after PD falls or after power-up. The self-test is not modelled: EN1 to EN3,
+// D0, D1, SEL_HI and CMP_EN are high-impedance inputs that the view ignores, and CMP is held
 // low. OpenVAF is continuous-time only, so every lag below is a state net with a ddt().
 //
 // The constants marked "fit" were written by views/fit.py into views/fit.txt
@@ -13,9 +13,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD);
-    inout VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD;
-    electrical VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD;
+module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD, IN3, EN3);
+    inout VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD, IN3, EN3;
+    electrical VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, CMP_EN, CMP, PD, IN3, EN3;
 
     // state nets: signal lag (log of the current), ready delay, output gate
     electrical lag, delay, gate;
@@ -67,7 +67,7 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
     localparam real i_unit = 1e-6;
     localparam real i_floor = 1e-12;
 
-    real vsg1, vsg2, i1, i2, amplitude, u, target, level, enable, supply;
+    real vsg1, vsg2, vsg3, i1, i2, i3, amplitude, u, target, level, enable, supply;
     real y, step_up, ready, head_out, head_pad, i_out, i_pad;
 
     analog function real pin_current;
@@ -93,13 +93,16 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
         // input pins
         vsg1 = V(VDD, IN1);
         vsg2 = V(VDD, IN2);
+        vsg3 = V(VDD, IN3);
         i1 = pin_current(vsg1, pin_vt0, pin_n, pin_ispec, pin_ut);
         i2 = pin_current(vsg2, pin_vt0, pin_n, pin_ispec, pin_ut);
+        i3 = pin_current(vsg3, pin_vt0, pin_n, pin_ispec, pin_ut);
         I(VDD, IN1) <+ i1 + c_in * ddt(vsg1);
         I(VDD, IN2) <+ i2 + c_in * ddt(vsg2);
+        I(VDD, IN3) <+ i3 + c_in * ddt(vsg3);
 
         // magnitude with the static error
-        amplitude = sqrt(i1 * i1 + i2 * i2 + i_floor * i_floor) - i_floor;
+        amplitude = sqrt(i1 * i1 + i2 * i2 + i3 * i3 + i_floor * i_floor) - i_floor;
         u = ln(min(max(amplitude, err_min), err_max) / i_unit);
         target = amplitude * (1 + err_c0 + u * (err_c1 + u * (err_c2 + u * err_c3)));
 
@@ -140,6 +143,7 @@ module ditvecmag(VDD, VSS, IN1, IN2, IOUT, IOUT_PAD, EN1, EN2, D0, D1, SEL_HI, C
         // test-mode pins, held off
         I(EN1, VSS) <+ c_logic * ddt(V(EN1, VSS));
         I(EN2, VSS) <+ c_logic * ddt(V(EN2, VSS));
+        I(EN3, VSS) <+ c_logic * ddt(V(EN3, VSS));
         I(D0, VSS) <+ c_logic * ddt(V(D0, VSS));
         I(D1, VSS) <+ c_logic * ddt(V(D1, VSS));
         I(SEL_HI, VSS) <+ c_logic * ddt(V(SEL_HI, VSS));

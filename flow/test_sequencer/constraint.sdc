@@ -14,8 +14,8 @@ set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The tester drives EN1, EN2, RST_N and CMP asynchronously, so the port budget
-# is a plain share of the period, counted from the mean clock arrival.
+# EN1 to EN3, PD, RST_N and CMP are asynchronous to CLK, so the port budget is
+# a plain share of the period, counted from the mean clock arrival.
 set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -max [expr {$clk_period * $port_share}] $inputs
 set_input_delay {*}$outside -min 0 $inputs

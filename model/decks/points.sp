@@ -12,7 +12,7 @@ i2 ch2 0 dc 0
 .control
 * no transient fallback for a failed operating point, so such a point stops the run
 optran 1 1 1 0 10u 0
-foreach amp 3e-8 5e-8 7e-8 1e-7 1.5e-7 2e-7 3e-7 5e-7 7e-7 1e-6
+foreach amp {{amplitudes}}
   let c1 = $amp*cos(pi/4)
   alter i1 dc = $&c1
   alter i2 dc = $&c1

@@ -21,8 +21,12 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(target, int(globals().get("width", "900")), int(globals().get("height", "640")),
-                             0, 0, 0, pya.DBox(), False)
+
+# height follows the layout's aspect unless given
+width = int(globals().get("width", "900"))
+extent = view.active_cellview().cell.dbbox()
+height = int(globals().get("height", round(width * extent.height() / extent.width() * 1.1)))
+view.save_image_with_options(target, width, height, 0, 0, 0, pya.DBox(), False)
 # say in the PNG itself where it comes from, as a tEXt chunk after IHDR
 comment = b"Comment\x00Written by scripts/layout/snapshot.py (make layout-png) from " + source.encode()
 chunk = struct.pack(">I", len(comment)) + b"tEXt" + comment + struct.pack(">I", zlib.crc32(b"tEXt" + comment))

@@ -11,10 +11,11 @@ NETLIST = globals().get("netlist", "cells/tlcore.sp")
 OUTPUT = globals().get("output", "build/layout/tlcore.gds")
 
 # Unit order along a row. The bottom row is the top row reversed, so every
-# device in a well has its centroid at the middle of the well's array.
-VDD_WELL = ["MB1", "MO1", "MB2", "MO2", "MO3", "M0"]
-N0_WELL = ["MC1", "MC2"]
-P_WELLS = {"P1": "MA1", "P2": "MA2"}
+# device in a well has its centroid at the middle of the well's array. M0 takes
+# the middle column of the VDD well.
+VDD_WELL = ["MB1", "MO1", "MB2", "M0", "MB3", "MO2", "MO3"]
+N0_WELL = ["MC1", "MC2", "MC3"]
+P_WELLS = {"P1": "MA1", "P2": "MA2", "P3": "MA3"}
 
 GAP = 0.6           # activ to activ between units
 WIRE = 0.3          # Metal2 and Metal3 tracks
@@ -183,7 +184,7 @@ class Block:
                 place(tap, left, y, rotation=90)
                 self.track(well, y + 0.5, [left + (i + 0.5) * PITCH for i in range(self.columns)])
                 y += 2.2
-            self.row(["dummy"] + names + ["dummy"], y, gate_tracks)
+            self.row(["dummy"] + names + ["dummy"], y, gate_tracks, index % 2)
             y += AH + 1.0 + len(gate_tracks) * GATE_PITCH + 0.9
         self.top = max(track_y for _, track_y, _ in self.tracks) + 0.5
         box(NWELL, left - 0.31, bottom, self.right + 0.31, self.top)
@@ -198,11 +199,13 @@ class Block:
         for x in xs:
             via(V1, x, y)
 
-    def row(self, names, y, gate_tracks):
+    def row(self, names, y, gate_tracks, flip_middle):
         nets = {}
         for column, name in enumerate(names):
             x = self.left + column * PITCH
-            mirrored = column >= len(names) / 2
+            # With an odd column count the middle finger is mirrored in one row only, so
+            # its two fingers keep the point symmetry of source and drain.
+            mirrored = column > (len(names) - 1) / 2 or (column == (len(names) - 1) / 2 and flip_middle)
             place(unit, x, y, mirror=mirrored)
             device = devices.get(name, {"source": self.well, "drain": self.well, "gate": None})
             centres.setdefault(name, []).append((x + AW / 2, y + AH / 2))
@@ -244,6 +247,7 @@ class Block:
 
 
 # blocks: the VDD well on top, the N0 well below it with P1 and P2 on either side
+# and P3 beside P2
 ng = {name: device["ng"] for name, device in devices.items()}
 vdd_rows = rows_of(VDD_WELL, ng)
 n0_rows = rows_of(N0_WELL, ng)
@@ -262,19 +266,24 @@ def middle(rows, offsets):
 
 centre = width(p_rows["P1"]) + WELL_GAP + width(n0_rows) / 2
 n0_block = Block("N0", n0_rows, centre - width(n0_rows) / 2, 0.0,
-                 middle(n0_rows, {"N0": [0], "DC": [-1, 1], "Q1": [-2], "Q2": [2]}), ["Q1", "Q2"])
+                 middle(n0_rows, {"N0": [0], "DC": [-1, 1], "Q1": [-2], "Q2": [2], "Q3": [3]}),
+                 ["Q1", "Q2", "Q3"])
 p1_spines = middle(p_rows["P1"], {"P1": [-1], "Q1": [1]})
 p1_block = Block("P1", p_rows["P1"], 0.0, 0.0, p1_spines, ["Q1"])
-p2_columns = len(p_rows["P2"][0]) + 2
-p2_block = Block("P2", p_rows["P2"], centre + width(n0_rows) / 2 + WELL_GAP, 0.0,
-                 {"P2": [p2_columns - p1_spines["P1"][0]], "Q2": [p2_columns - p1_spines["Q1"][0]]}, ["Q2"])
-BUS = ["Q1", "P1", "N0", "P2", "Q2"]
-bus_bottom = max(n0_block.top, p1_block.top) + 1.5
+p_columns = len(p_rows["P1"][0]) + 2
+p_blocks = [p1_block]
+for well, gate in (("P2", "Q2"), ("P3", "Q3")):
+    left = p_blocks[-1].right + WELL_GAP if well == "P3" else centre + width(n0_rows) / 2 + WELL_GAP
+    p_blocks.append(Block(well, p_rows[well], left, 0.0,
+                          {well: [p_columns - p1_spines["P1"][0]], gate: [p_columns - p1_spines["Q1"][0]]},
+                          [gate]))
+BUS = ["Q1", "P1", "N0", "P2", "Q2", "P3", "Q3"]
+bus_bottom = max(block.top for block in [n0_block] + p_blocks) + 1.5
 vdd_block = Block("VDD", vdd_rows, grid(centre - width(vdd_rows) / 2), bus_bottom + len(BUS) * 0.6 + 2.0,
                   middle(vdd_rows, {"N0": [0], "P1": [-1], "P2": [1], "O1": [-2], "O3": [2],
-                                    "VDD": [-3, 3], "O2": [-4, 4], "DM0": [5]}),
-                  ["P1", "P2", "N0"])
-blocks = [n0_block, vdd_block, p1_block, p2_block]
+                                    "VDD": [-3, 3], "O2": [-4, 4], "P3": [5], "DM0": [-5]}),
+                  ["P1", "P2", "P3", "N0"])
+blocks = [n0_block, vdd_block] + p_blocks
 
 # bus between the wells
 bus_y = {net: bus_bottom + (k + 0.5) * 0.6 for k, net in enumerate(BUS)}
@@ -311,7 +320,7 @@ for net, x, low, high in spines:
     box(M3, x - WIRE / 2, low - 0.25, x + WIRE / 2, high + 0.25)
 
 
-# every copy must share M0's centroid, MC1 MC2's, and MA2 must mirror MA1
+# every copy must share M0's centroid, MC2 and MC3 MC1's, and MA2 must mirror MA1
 def centroid(name):
     points = centres[name]
     return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
@@ -325,7 +334,7 @@ if worst > 0.001:
     fail(f"centroids differ by up to {worst:.3f} um")
 
 # ports on Metal3
-for net in ["VDD", "Q1", "Q2", "DC", "O1", "O2", "O3", "N0", "DM0"]:
+for net in ["VDD", "Q1", "Q2", "Q3", "DC", "O1", "O2", "O3", "N0", "DM0"]:
     _, x, low, high = next(spine for spine in spines if spine[0] == net)
     box(M3_PIN, x - WIRE / 2, low - 0.25, x + WIRE / 2, high + 0.25)
     top.shapes(M3_TEXT).insert(pya.DText(net, x, (low + high) / 2))

@@ -19,3 +19,5 @@ C {lab_pin.sym} -120 20 0 0 {name=p11 lab=SEL_HI}
 C {lab_pin.sym} -120 40 0 0 {name=p12 lab=CMP_EN}
 C {lab_pin.sym} 120 40 0 1 {name=p13 lab=CMP}
 C {lab_pin.sym} -120 80 0 0 {name=p14 lab=PD}
+C {lab_pin.sym} -120 -80 0 0 {name=p15 lab=IN3}
+C {lab_pin.sym} -120 100 0 0 {name=p16 lab=EN3}
