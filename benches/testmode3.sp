@@ -90,7 +90,7 @@ while check < 13
   meas tran e1 find v(en1) at=$&t_lo
   meas tran e2 find v(en2) at=$&t_lo
   meas tran e3 find v(en3) at=$&t_lo
-  let pair = 100*(e1 > 0.5) + 10*(e2 > 0.5) + (e3 > 0.5)
+  let pair = 100*(e1 gt 0.5) + 10*(e2 gt 0.5) + (e3 gt 0.5)
   let code = check - 1 - 4*floor((check - 1)/4)
   let itest_na = 1e9*itest_code
   echo "check $&check steers $&pair code $&code itest_na $&itest_na test_error_pct $&test_code"

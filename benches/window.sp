@@ -25,6 +25,11 @@ vsel sel_hi 0 pwl(0 0 1u 0 1.001u {vdd})
 * 200 until the start-up detector and the ready delay inside the bias were given theirs.
 .nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd} v(xdut.xbias.det)=0 v(xdut.xbias.dly)={vdd}
 
+* Every other node starts from the nominal solution of its corner and case. From the guesses
+* above alone, the operating point of the three-input top needed gmin stepping on every
+* sample and failed on 4 of 100 tt samples; from these Newton converges in a few iterations.
+.include window_nodesets.sp
+
 * ICMP and IREF share one net in the top, so we read them at their cascodes by name
 .save v(vdd) v(cmp) v(xdut.icmp)
 .save @n.xdut.xout.xmcc.nsg13_lv_pmos[ids]

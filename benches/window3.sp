@@ -16,45 +16,97 @@ vd1 d1 0 {vdd*floor(code/2)}
 vcmpen cmp_en 0 {vdd}
 vpd pd 0 0
 
-* trip currents
-* One DC sweep of ctl holds SEL_HI low up to 1 and high from 1.2, while a bench current of
-* 24 nA a unit of the code times the probe line is sunk from ICMP, the net between the
-* output mirror, the DAC and the comparator. CMP flips where that current equals ICMP less
-* IREF: falling on the low reference as the probe rises from -0.1 to 0.9, and rising on
-* the high one as it falls from 0.9 to -0.9.
-vctl ctl 0 0
-bsel sel_hi 0 v = {vdd}*pwl(v(ctl), 0, 0, 1, 0, 1.2, 1, 3, 1)
-bprobe xdut.icmp 0 i = {(1 + 2*code)*24n}*pwl(v(ctl), 0, -0.1, 1, 0.9, 1.2, 0.9, 3, -0.9)
-vscale scale 0 {(1 + 2*code)*24n}
+* low reference at the operating point, high reference from 1 us
+* We step SEL_HI in a transient because an operating point of its own fails on about one
+* sample in a hundred, and more often at the crossings. The sequencer takes ok_hi four
+* clocks (40 us) after the edge, so the high margin is read then where it has settled.
+vsel sel_hi 0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(cmp) v(vdd) v(scale)
-.nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd}
+* With mismatch the operating point failed on about one tt sample in five until READY and
+* the precharge enable were given their running levels as a start, and on one ff sample in
+* 200 until the start-up detector and the ready delay inside the bias were given theirs.
+.nodeset v(xdut.ready)={vdd} v(xdut.pren)={vdd} v(xdut.xbias.det)=0 v(xdut.xbias.dly)={vdd}
 
-* KLU takes about a fifth off the sweep's time, and the operating point at its start gives
-* up Newton after 40 iterations for the gmin stepping that it always needs here.
-.options klu itl1=40
+* Every other node starts from the nominal solution of its corner and case. From the guesses
+* above alone, the operating point of the three-input top needed gmin stepping on every
+* sample and failed on 4 of 100 tt samples; from these Newton converges in a few iterations.
+.include window3_nodesets.sp
 
+* ICMP and IREF share one net in the top, so we read them at their cascodes by name
+.save v(vdd) v(cmp) v(xdut.icmp)
+.save @n.xdut.xout.xmcc.nsg13_lv_pmos[ids]
+.save @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids]
+.save @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+
+* The comparator itself adds only the leakage of its idle follower to these margins.
 .control
 * no transient fallback for a failed operating point, so such a point stops the run
 optran 1 1 1 0 10u 0
-dc vctl 0 3 0.01
 
-* The sweep's step is 0.24 nA a unit of the code, 0.1 to 0.26 % of IREF, and each trip
-* reads as the middle of its step. That adds under 0.08 % in quadrature to the margins'
-* sigma of about 1 %.
-* The difference of the two trips is the high group's 3 cells in 23 of Itest, so the low
-* reference is 31/3 of it and the high one 34/3. That carries the high group's own
-* mismatch into the margins as a scale error near 1 % of their value.
-* A trip that is not found stops the run, so no margin is printed.
-let half = v(vdd)[0]/2
-meas dc ctl_lo when v(cmp)=$&half fall=1 to=1
-meas dc ctl_hi when v(cmp)=$&half rise=1 from=1.2
-let trip_lo = v(scale)[0]*(ctl_lo - 0.1)
-let trip_hi = v(scale)[0]*(0.9 - (ctl_hi - 1.2))
-let high_group = trip_lo - trip_hi
-let margin_lo_pct = 100*trip_lo/(high_group*31/3)
-let margin_hi_pct = -100*trip_hi/(high_group*34/3)
-echo "trips icmp_less_iref_lo $&trip_lo icmp_less_iref_hi $&trip_hi high_group $&high_group"
-print margin_lo_pct margin_hi_pct
+* A run that stopped early prints margins of -100 %, which fail their rows.
+let margin_lo_pct = -100
+let margin_hi_pct = -100
+let decision_errors = 2
+
+* The high margin must have settled to 0.01 % over the last 10 us. A sample whose high
+* margin is near zero leaves the comparator's node at balance, where it drifts for
+* hundreds of us, so such a sample is run again to 121 us and read there.
+compose stops values 41e-6 121e-6
+let pass = 0
+let settled = 0
+while pass < 2
+  if settled < 1
+    let t_stop = stops[pass]
+    let t_check = t_stop - 10e-6
+    set t_stop = $&t_stop
+    set t_check = $&t_check
+    tran 1u $t_stop
+    let read = 0
+    if length(time) > 1
+      if time[length(time) - 1] > t_stop - 0.01e-6
+        let read = 1
+      end
+    end
+    if read > 0
+      let last = length(time) - 1
+      let icmp = abs(@n.xdut.xout.xmcc.nsg13_lv_pmos[ids])
+      let iref = @n.xdut.xdac.xur1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xur4.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh1.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh2.xma.nsg13_hv_nmos[ids] + @n.xdut.xdac.xuh4.xma.nsg13_hv_nmos[ids]
+      let ratio = icmp/iref
+      let ratio_lo = ratio[0]
+      let ratio_hi = ratio[last]
+      let ratio_settling = -1
+      meas tran ratio_settling find ratio at=$t_check
+      if abs(ratio_hi - ratio_settling) > 1e-4
+        echo "window: the high margin still moves, ICMP/IREF $&ratio_settling at $t_check s and $&ratio_hi at $t_stop s"
+      else
+        let settled = 1
+      end
+    end
+  end
+  let pass = pass + 1
+end
+
+* low reading at the operating point, high reading at the end
+* a decision against the sign of its margin counts as an error
+if settled > 0
+  let margin_lo_pct = 100*(ratio_lo - 1)
+  let margin_hi_pct = 100*(1 - ratio_hi)
+  let vmid = v(vdd)[0]/2
+  let cmp_lo = v(cmp)[0]
+  let cmp_hi = v(cmp)[last]
+  let decision_errors = 0
+  if (margin_lo_pct > 0) ne (cmp_lo > vmid)
+    let decision_errors = decision_errors + 1
+  end
+  if (margin_hi_pct > 0) ne (cmp_hi < vmid)
+    let decision_errors = decision_errors + 1
+  end
+  let node_lo = v(xdut.icmp)[0]
+  let node_hi = v(xdut.icmp)[last]
+  echo "node_v low $&node_lo high $&node_hi read at $t_stop s"
+else
+  echo "window: no valid reading, so both margins print as -100 %"
+end
+print margin_lo_pct margin_hi_pct decision_errors
 .endc
 .end

@@ -42,9 +42,23 @@ def compiled_view():
     return OSDI
 
 
+def fixture_lines(path=None):
+    """The fixture's lines, with the fixtures that it includes from beside it written in."""
+    path = Path(path or FIXTURE)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if (len(words) == 2 and words[0].lower() == ".include" and line.strip() != TOP_INCLUDE
+                and (path.parent / words[1]).is_file()):
+            lines += fixture_lines(path.parent / words[1])
+        else:
+            lines.append(line)
+    return lines
+
+
 def view_fixture(workdir, wrapper=WRAPPER):
     """The bench fixture with the view's subcircuit in place of the top's."""
-    lines = FIXTURE.read_text().splitlines()
+    lines = fixture_lines()
     found = [index for index, line in enumerate(lines) if line.strip() == TOP_INCLUDE]
     if len(found) != 1:
         raise ViewError(f"{FIXTURE.relative_to(ROOT)} does not include the top exactly once as '{TOP_INCLUDE}'")
