@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot nodesets
 
 all: rtl
 
@@ -97,6 +97,11 @@ layout-png: layout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 rules: layout
 	$(KLAYOUT_PYTHON) scripts/layout/rules.py build/layout/tlcore.gds
+
+# Starting guesses of the window benches' operating points, from the nominal operating
+# point at each corner and case; run again after a change in the cells.
+nodesets:
+	python3 scripts/window_nodesets.py --jobs 4
 
 # Behavioural view of the top, and the fit of its constants at the typical corner
 # (views/fit.txt, typed into views/ditvecmag.va by hand).

@@ -506,6 +506,56 @@ the turn), and a capacitor from Q to VDD trades the peak for a deeper dip. The d
 gives the dynamic error against turning rate instead, and notes that it assumes about
 1 nA of idle current in the channel.
 
+Third channel
+-------------
+
+MC3 joins MC1 and MC2 in the N0 well. With channel 3 idle (Q3 tied to VDD in the core's
+own bench, tlcore_core), the core alone reads 5.20 % at 30 nA on ff, 85 C, 1.32 V
+(extracted, ``signoff sim signoff/tlcore.toml core``) against its 5 % row, where the
+two-input core read 4.66 %. The schematic core reads 5.42 %, and 4.88 % with MC3 taken
+out. Zero-volt sources on MC3's terminals in a copy of the core show where the 0.54 %
+goes: at 30 nA MC3 draws 339 pA from N0 (278 pA into its bulk, which is the N0 well, and
+61 pA into its source), and 533 pA leave its drain at DC, which the bench holds at 0.2 V.
+Most of it is the drain junction of MC3 reverse-biased by about 0.9 V at 85 C, and the
+rest is tunnelling through its 1215 um2 of thin gate oxide from Q3 at VDD. M0 supplies
+all of it, so the copies run high. Three attempts, on the schematic core at ff:
+
+* MC3's gate held 0.3 V above VDD, to turn it off harder: 5.71 %. The leakage is not
+  channel current, and the gate's tunnelling to the drain grows with the gate voltage.
+* MC3 in two fingers instead of six, for a smaller drain: 5.39 %. The drain's area is
+  shared between fingers already, so little junction goes.
+* MC3 at half the width and half the length (the same W/L, a quarter of the area):
+  5.21 %. It stays over the row, doubles MC3's mismatch and breaks the common-centroid
+  trio of the drawn N0 well, so it was not drawn.
+
+The row stays in ``signoff/pending`` with 5.20 %. In the whole circuit the DC cascode
+holds DC higher than the core's bench does, and the two-input error at 30 nA on ff with
+IN3 open is the error_30n row of the final sign-off run (README).
+
+Window bench with three inputs
+------------------------------
+
+The window3 bench first looked for the trips without reading devices. A bench current
+sunk from ICMP (the net between the output mirror, the DAC and the comparator) was swept
+in one DC sweep, and CMP's flips gave ICMP less IREF against each reference. On 72 tt
+samples of the pair 1-3 at code 0 the sweep failed on 29: on about half at the first
+operating point and on the rest at a trip, where the comparator's node crosses its dead
+zone within 0.24 nA and Newton falls back to gmin stepping, which then failed. A slow
+ramp of the same current in a transient failed with "timestep too small" at the trip on
+two of three ramp rates, and a fast one read 0.35 % low from the comparator's lag.
+
+The bench therefore reads as the two-input window bench does, ICMP and IREF at their
+cascodes by name in a short transient through a SEL_HI edge (``signoff/pending``,
+bench_device_reads). Its operating point still failed: on 4 of 100 tt samples with the
+stock gmin steps and on 7 others with steps of 100. Running a failed point again with
+other steps in the same deck saved the figures, but the sign-off refuses a run whose log
+holds an error line, so the retry could not stand. The bench now includes a guess for
+every node outside the drawn core, the nominal operating point of its corner and case,
+typed out by ``scripts/window_nodesets.py`` (``make nodesets``). On the same 100 samples
+and the 11 that had failed, Newton converges from it without gmin stepping, the margins
+agree with the earlier runs within 0.005 %, and a run takes 3 s instead of 6. The
+two-input window bench includes its own guesses too.
+
 Benches
 -------
 
@@ -532,3 +582,9 @@ Benches
   edges of the 1 % band. Where Iout never crossed the upper edge the measure found
   nothing and the run was refused, so the wake times now come from benches/measure.py over
   the same windows.
+* The testmode3 bench's ``let pair = 100*(e1 > 0.5) + ...`` read ``>`` as an output
+  redirect, which ngspice refused on every check while the figures came out right. The
+  comparisons are written ``gt``.
+* The view bench swaps the top in the fixture, and found no top once the fixture
+  included the shared part (fixture_top.sp) that the three-input fixture also takes.
+  It now writes the included fixtures into its copy before the swap.

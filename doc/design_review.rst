@@ -329,9 +329,11 @@ each finding, with the extracted core, unless the row says otherwise.
      - The three-input test cannot pass with EN1 to EN3 high, and the reference is enabled
        by EN1 and EN2 alone.
      - blocker
-     - Not built yet: this revision has two channels and no EN3. The steer lines and the
-       reference rule go in with the three-input channel.
-     - none yet (three-input mode not built)
+     - Closed with the three-input channel (review of the three-input channel, below). The
+       sequencer drives the DAC's enables through its steer outputs, one pair at a time,
+       and the DAC turns the reference on only when exactly two channels are steered.
+     - test_mode3_error and test_mode3_pass at tt, ss and ff; the logic bench's
+       three-input cases (final sign-off run)
    * - R24
      - A follower from the return diode's drain to its gate line rings at 1.4 uA a
        channel.
@@ -618,3 +620,59 @@ column keeps them. The last two columns give our response and the runs that cove
      - The smaller gates cut both. The kick falls inside test mode, where the sequencer
        waits before its first sample.
      - testmode rows at every corner; pd_current on ff
+
+Review of the three-input channel
+---------------------------------
+
+R35 to R39 come from a fresh reading of the plan's three-input section (R36 is answered
+under the power-up and power-down plan above). The channel was built to the plan with
+the fixes below, and no fresh reader has reviewed the circuits as built. Figures come
+from the final sign-off run named in the README unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R35
+     - EN3 falling during a three-input run turns the remaining pairs back into 1-2, and
+       a dead channel 3 passes.
+     - serious
+     - The sequencer latches EN1 to EN3 when a run starts and steers from that register.
+       A change of EN3 or a PD during a run ends it with DONE set and PASS low. EN1 or EN2
+       falling during a run still returns it to idle with DONE low, as in the two-input
+       run, because their fall is the tester's way to clear a result and start again; a
+       run cut that way reports nothing, so it can't pass either.
+     - logic_bench: EN3 dropped in each pair, one with channel 3 dead, and EN3 rising in
+       a two-input run; the fault steers_follow_raw_enables.patch, which the logic bench
+       catches (its [[fault]] in signoff/ditvecmag.toml)
+   * - R37
+     - The wait after a pair change is two clocks shorter than at the first start.
+     - minor
+     - Ten clocks on code 0 after every steer change, the first start included (141
+       clocks from the enables' rise to DONE with EN3 high, 49 with EN3 low). The tester
+       clock limit with channel 3 starting from idle at ss, -20 C is in the datasheet's
+       three-input section.
+     - testmode3 at every corner (test_mode3_error, test_mode3_pass); the logic bench's
+       run-length and pair cases
+   * - R38
+     - A lone steer on channel 3 outside a run lets both groups into IN3.
+     - minor
+     - The DAC's group A goes to IN1 or IN3 and group B to IN2 or IN3; IN3 takes a group
+       only for exactly the pairs 1-3 and 2-3, nothing is steered for any other pattern,
+       and the reference is on only for a pair. The sequencer's steers are low outside a
+       run.
+     - logic_bench (case_lone_steer); testmode3 at every corner
+   * - R39
+     - sigma along (1, 1, 1) and the window margins of the pairs with channel 3 had no
+       bench.
+     - minor
+     - The mismatch3 bench (20 fixed-seed samples at 300 nA, tt) and the window3 bench
+       (pairs 1-3 and 2-3, codes 0 and 3, 100 fixed-seed samples at every corner, as the
+       two-input window rows).
+     - mismatch3_sigma; window3_low_margin and window3_high_margin
+
