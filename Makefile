@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot nodesets
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot nodesets octant-plot
 
 all: rtl
 
@@ -70,6 +70,11 @@ power-plot:
 	$(MATPLOTLIB)
 	python3 scripts/plot_datasheet.py power build/signoff/ditvecmag doc/power.png
 
+# Three-input error over the octant from the last sign-off run (doc/octant_error.png)
+octant-plot:
+	$(MATPLOTLIB)
+	python3 scripts/plot_datasheet.py octant build/signoff/ditvecmag doc/octant_error.png
+
 # Peak dynamic error of turning inputs against turning rate, from rest on an axis and through
 # an axis, at three amplitudes and the three corners, outside CI (doc/dynamic_error.png).
 DYNAMIC_AT := --at amplitude=100n,300n,1u --at rpm=1k,3k,10k,30k,100k,300k --at through=0,1
@@ -87,11 +92,16 @@ KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: layout layout-png rules
 layout: build/layout/tlcore.gds
 
+# The kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR and
+# deletes them, so two builds at once (the sign-off's layout faults) each take a TMPDIR of
+# their own.
 build/layout/tlcore.gds: scripts/layout/tlcore.py cells/tlcore.sp
-	$(KLAYOUT_KIT) klayout -zz -r scripts/layout/tlcore.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) klayout -zz -r scripts/layout/tlcore.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: layout
-	$(KLAYOUT_KIT) klayout -zz -rd gds=build/layout/tlcore.gds -rd png=doc/tlcore_layout.png -r scripts/layout/snapshot.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) klayout -zz -rd gds=build/layout/tlcore.gds -rd png=doc/tlcore_layout.png -r scripts/layout/snapshot.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 # LU.b and the wide-line spacing, measured by our own script
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

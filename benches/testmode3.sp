@@ -39,8 +39,11 @@ vrp2 rp2x rp2 0
 vrp3 rp3x rp3 0
 eriref riref 0 xdut.icmp 0 1
 
-* The VVP image runs once a session, so this deck has one analysis only.
-.tran 50n {160*period} 0 50n
+* The VVP image runs once a session, so this deck has one analysis only. The run ends
+* 150 clocks after the start at 20 us, 7 clocks after DONE.
+* A largest step of 100 ns rather than 50 ns moved no check by more than 0.0002 % at tt
+* and took a quarter off the run.
+.tran 50n {20u + 150*period} 0 100n
 .save i(vmeasout) i(vmeas1) i(vmeas2) i(vmeas3) i(vrp1) i(vrp2) i(vrp3) v(sel_hi) v(pass) v(done) v(cmp) v(en1) v(en2) v(en3)
 
 * Itest is the mean of the two steered channels of the second DAC, and s compares Iout

@@ -3,20 +3,23 @@ ditvecmag datasheet
 
 ditvecmag is a current-mode vector-magnitude IP for IHP SG13G2. It takes the cosine and
 sine currents of a magnetic angle encoder, I1 = A cos θ and I2 = A sin θ, and sources
-Iout = sqrt(I1² + I2²) = A to the chip and to an analog pad. The core is a weak-inversion
-translinear vector-length circuit of ten sg13_lv_pmos devices in their own n-wells
-(Charge-Based MOS Transistor Modeling, section 8.4.3, eqs. 8.40 and 8.41), with two loops
-that share M0. A test DAC, a window comparator and a small SystemVerilog sequencer check
-the whole path at four codes without an analog tester.
+Iout = sqrt(I1² + I2²) = A to the chip and to an analog pad. A third input, IN3, takes
+the third axis of a three-axis sensor, Iout = sqrt(I1² + I2² + I3²); left open or tied to
+VDD it leaves the two-input use unchanged. The core is a weak-inversion translinear
+vector-length circuit of thirteen sg13_lv_pmos devices in their own n-wells (Charge-Based
+MOS Transistor Modeling, section 8.4.3, eqs. 8.40 and 8.41), with three loops that share
+M0. A test DAC, a window comparator and a small SystemVerilog sequencer check the whole
+path at four codes, and with EN3 high on the pairs 1-2, 1-3 and 2-3, without an analog
+tester.
 
 ::
 
    IN1 ─[inmirror]─ Q1 ┐                   ┌─[outmirror]─ IOUT      (sourced, to the chip)
-                       ├─[tlcore]─ O1..O3 ─┼─[outmirror]─ IOUT_PAD  (sourced, to the pad)
-   IN2 ─[inmirror]─ Q2 ┘    DC ─ cascode   └─[outmirror]─ ICMP ──┐
-     ▲    ▲                     to VSS                            [comparator]── CMP ──► sequencer
-     └─┬──┘ test currents (EN1, EN2)   IREF (sunk, 1.35 or 1.48 × Itest) ┘             │
-     [testdac] ◄── D0, D1, SEL_HI ◄──────────────────────────────────────────────────┘
+   IN2 ─[inmirror]─ Q2 ┼─[tlcore]─ O1..O3 ─┼─[outmirror]─ IOUT_PAD  (sourced, to the pad)
+   IN3 ─[inmirror]─ Q3 ┘    DC ─ cascode   └─[outmirror]─ ICMP ─┬─[comparator]── CMP ──► sequencer
+     ▲    ▲    ▲                to VSS                          │                        │
+     test groups: A into IN1 or IN3, B into IN2 or IN3          IREF (sunk, 1.35 or 1.48 × Itest)
+     [testdac] ◄── EN1..EN3 (the sequencer's steers), D0, D1, SEL_HI ◄─────────────────────┘
      [bias] ── VBN, VBP, VBCP, VBCD, VBCI, VBCR, READY
    PD ──► bias, mirrors, DAC, comparator and sequencer (power-down)
 
@@ -57,9 +60,12 @@ Pins
      - current source
      - copy of IOUT for sg13g2_IOPadAnalog (IOVDD 3.0 to 3.6 V), 10 pF and a tester at
        0.5 V through 1 kOhm in the benches
-   * - EN1, EN2
+   * - EN1, EN2, EN3
      - digital in
-     - both high: test mode, the DAC steers the test current into IN1 and IN2
+     - the DAC's channel enables, driven by the sequencer's steers. Exactly two high:
+       test mode, with group A of the DAC's cells in IN1 (or IN3 for the pair 2-3) and
+       group B in IN2 (or IN3 for the pair 1-3), and the reference on. Any other pattern
+       steers nothing and leaves the reference off.
    * - D0, D1, SEL_HI, CMP_EN
      - digital in
      - test code, reference select and comparator enable, from the sequencer
@@ -70,10 +76,17 @@ Pins
      - digital in
      - power-down, asserted high. It overrides test mode, and CMP is low while it is
        high.
+   * - IN3
+     - current sink
+     - third channel, 0 to 1.4 uA, as IN1 and IN2. Unused, leave it open or tie it to
+       VDD. Never tie it to VSS: the pin diode would then conduct with all of VDD across
+       it and drive channel 3, and Iout, far above the input range.
 
-The sequencer (``rtl/test_sequencer.sv``) has the ports CLK, RST_N, EN1, EN2, PD, CMP,
-D[1:0], SEL_HI, CMP_EN, PASS and DONE, and is placed in the chip's digital area on the
-chip's digital supply. PD goes to both.
+The top's ports end ``... CMP PD IN3 EN3``, so a two-input netlist keeps its order up to
+PD. The sequencer (``rtl/test_sequencer.sv``) has the ports CLK, RST_N, EN1, EN2, EN3, PD,
+CMP, D[1:0], SEL_HI, CMP_EN, STEER[3:1], PASS and DONE, and is placed in the chip's
+digital area on the chip's digital supply. The tester drives the sequencer's EN1 to EN3,
+and STEER[1] to STEER[3] drive the macro's EN1 to EN3. PD goes to both.
 
 Operating conditions
 --------------------
@@ -690,14 +703,18 @@ replicas). The full table with each device's VDS, the cascodes included, is in
 Test mode
 ---------
 
-With EN1 and EN2 high the DAC sinks Itest = Iu (1 + 2D) from both inputs, with Iu near
-100 nA, so Iout should be sqrt(2) Itest, from 141 to 990 nA. IREF is 1.348 Itest with
-SEL_HI low and 1.478 Itest with it high, counted in identical hv NMOS cells, and meets
-ICMP on the comparator's one input node. The sequencer takes EN1, EN2 and CMP through
-two-flop synchronisers. Once both enables are high it holds code 0 for eight clocks, then
-for each code selects the low reference for five clocks and takes ok_lo = CMP, and the
-high reference for four clocks and takes ok_hi = not CMP. After code 3 it raises DONE
-with PASS, the AND of the eight results.
+With two of the DAC's enables high the DAC sinks Itest = Iu (1 + 2D) from each of the
+two channels, with Iu near 100 nA, so Iout should be sqrt(2) Itest, from 141 to 990 nA.
+IREF is 1.348 Itest with SEL_HI low and 1.478 Itest with it high, counted in identical hv
+NMOS cells, and meets ICMP on the comparator's one input node. The sequencer takes EN1 to
+EN3, PD and CMP through two-flop synchronisers. Once the tester's EN1 and EN2 are both
+high it latches EN1 to EN3 and steers the pair 1-2 (STEER[1] and STEER[2] high). For each
+pair it holds code 0 for ten clocks, then for each code selects the low reference for
+five clocks and takes ok_lo = CMP, and the high reference for four clocks and takes
+ok_hi = not CMP. With EN3 latched high it goes on to the pairs 1-3 and 2-3 in turn, with
+the same ten clocks on code 0 after each change of steers. After the last code of the
+last pair it raises DONE with PASS, the AND of every result (8 with EN3 low, 24 with it
+high).
 
 .. list-table::
    :header-rows: 1
@@ -705,28 +722,32 @@ with PASS, the AND of the eight results.
 
    * - event
      - timing at CLK = 100 kHz
-   * - both enables high to CMP_EN high
+   * - EN1 and EN2 high to the first steers and CMP_EN high
      - three clocks
    * - whole sequence to DONE
-     - 48 to 49 clocks when RST_N and both enables rise together (DONE at 505 us in the
-       testmode bench, where they rise at 20 us)
-   * - an enable falls
-     - PASS and DONE fall within three clocks, so PASS must be read while both enables
-       are high
+     - 49 clocks with EN3 low and 141 with EN3 high from the enables' rise, 51 and 143
+       when RST_N and the enables rise together (logic bench, run-length cases)
+   * - EN3 or PD changes during a run
+     - the run ends with DONE high and PASS low, and the steers fall
+   * - EN1 or EN2 falls
+     - the run, or a held result, is cleared: PASS and DONE fall within three clocks, so
+       PASS must be read while both enables are high
    * - restart
      - an enable must stay low for at least two clocks
    * - RST_N
      - asserted asynchronously, released on the second clock edge after it rises
 
-The sequencer is 222 cells and 3434.7 um2 after the stock flow (slow and fast corners,
-5 % derate, 10 MHz clock), with no routing violation and 0.3036 ns and 0.0993 ns of slack
-(final sign-off run, logic_flow). PD reaches it through a flop that PD sets at once, so a
-PD shorter than a clock still ends a run with PASS low and DONE set.
+The sequencer is @@FLOW@@ (final sign-off run, logic_flow). PD reaches it through a flop
+that PD sets at once, so a PD shorter than a clock still ends a run with PASS low and DONE
+set.
 
 A test must start at least 0.5 ms after power-up, while the DAC's gate line settles (see
-Operating conditions). At 100 kHz the eight clocks at code 0 give both channels 80 us to
-come up from idle, against 18 to 27 us that a schematic deck of the design review needed
-to settle within 1 % (finding D4), so CLK must stay at or below 100 kHz.
+Operating conditions). At 100 kHz the ten clocks at code 0 give the steered channels
+100 us to come up from idle, against 18 to 27 us that a schematic deck of the design
+review needed to settle within 1 % (finding D4). CLK is specified up to 100 kHz. The
+three-input run, with channel 3 starting from idle on the slow, cold corner, still passed
+at 500 kHz and failed at 1 MHz (Three-input channel, below), so the specified clock keeps
+a margin of five.
 
 Window margins
 ^^^^^^^^^^^^^^

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots and the model's error surface, from the runs of make plots and make surface
-in build/plots, and the power-up plot from a sign-off run."""
+in build/plots, and the power-up and three-input octant plots from a sign-off run."""
 
 import csv
 import re
@@ -244,10 +244,53 @@ def plot_power(plt, run, target):
     figure.savefig(target, dpi=100)
 
 
+def read_octant(run, corner):
+    """Worst error from 100 nA to 1 uA and error at 30 nA, in %, against (theta, phi) in degrees."""
+    path = run / "spec" / "magnitude3" / corner / "run.log"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run make signoff")
+    found = {}
+    for match in re.finditer(r"^direction (\d+) (\d+) err_30n (\S+) err_1u \S+ worst_100n_1u (\S+)",
+                             path.read_text(), re.MULTILINE):
+        found[(int(match.group(1)), int(match.group(2)))] = (float(match.group(4)), float(match.group(3)))
+    if len(found) != 43:
+        raise SystemExit(f"{path}: {len(found)} directions, not 43")
+    return found
+
+
+def plot_octant(plt, run, target):
+    """The three-input error over the octant at each corner, as the sign-off's magnitude3 bench
+    printed it: worst from 100 nA to 1 uA (top) and at 30 nA, signed (bottom)."""
+    angles = list(range(0, 91, 15))
+    figure, axes = plt.subplots(2, 3, figsize=(10, 6.2))
+    for column, corner in enumerate(CORNERS):
+        found = read_octant(run, corner)
+        for row, (index, title, limit) in enumerate(((0, "worst, 100 nA to 1 uA", 4),
+                                                     (1, "at 30 nA, signed", 8))):
+            # at phi = 90 every theta is the one direction along channel 3
+            grid = np.array([[found[(theta if phi < 90 else 0, phi)][index] for theta in angles]
+                             for phi in angles])
+            axis = axes[row][column]
+            image = axis.imshow(grid, origin="lower", cmap="coolwarm", vmin=-limit, vmax=limit,
+                                extent=(-7.5, 97.5, -7.5, 97.5))
+            for i, phi in enumerate(angles):
+                for j, theta in enumerate(angles):
+                    axis.text(theta, phi, f"{grid[i][j]:.1f}", ha="center", va="center", fontsize=6)
+            axis.set_xticks(angles)
+            axis.set_yticks(angles)
+            axis.set_xlabel("theta, channel 1 to 2 (deg)", fontsize=7)
+            axis.set_ylabel("phi, towards channel 3 (deg)", fontsize=7)
+            axis.tick_params(labelsize=6)
+            axis.set_title(f"{LABELS[corner]}: {title} (%)", fontsize=8)
+            figure.colorbar(image, ax=axis, fraction=0.046, pad=0.04).ax.tick_params(labelsize=6)
+    figure.tight_layout()
+    figure.savefig(target, dpi=72)
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots", "dynamic", "power"):
+    if len(sys.argv) != 4 or sys.argv[1] not in ("surface", "plots", "dynamic", "power", "octant"):
         raise SystemExit("usage: plot_datasheet.py surface RUNS TARGET | plots RUNS DOC | dynamic RUNS TARGET"
-                         " | power SIGNOFF_RUN TARGET")
+                         " | power SIGNOFF_RUN TARGET | octant SIGNOFF_RUN TARGET")
     runs = Path(sys.argv[2])
     if sys.argv[1] == "surface":
         write_surface(runs, sys.argv[3])
@@ -260,6 +303,9 @@ def main():
         return
     if sys.argv[1] == "power":
         plot_power(plt, runs, sys.argv[3])
+        return
+    if sys.argv[1] == "octant":
+        plot_octant(plt, runs, sys.argv[3])
         return
     doc = Path(sys.argv[3])
     plot_error_amplitude(plt, runs, doc / "error_amplitude.png")

@@ -3,19 +3,21 @@
 ditvecmag is a current-mode vector-magnitude IP for IHP SG13G2. It takes the cosine and
 sine currents of a magnetic angle encoder, I1 = A cos θ and I2 = A sin θ, and returns
 Iout = sqrt(I1² + I2²) = A, so the chip can watch field strength without digitising both
-channels. The core is a weak-inversion translinear vector-length circuit of sg13_lv
-PMOS devices (Charge-Based MOS Transistor Modeling, Enz and Vittoz, section 8.4.3), with
-two loops that share M0 and every device in its own n-well tied to its source. Around
+channels. A third input, IN3, makes it a three-axis channel, Iout = sqrt(I1² + I2² + I3²),
+and left open or tied to VDD it leaves the two-input use as it was. The core is a
+weak-inversion translinear vector-length circuit of sg13_lv PMOS devices (Charge-Based
+MOS Transistor Modeling, Enz and Vittoz, section 8.4.3), with three loops that share M0
+and every device in its own n-well tied to its source. Around
 it sit the input and output mirrors, a beta-multiplier bias, a test DAC with window
 references, a current comparator and a small SystemVerilog test sequencer.
 
 ```
  IN1 ─[inmirror]─ Q1 ┐                   ┌─[outmirror]─ IOUT      (sourced, to the chip)
-                     ├─[tlcore]─ O1..O3 ─┼─[outmirror]─ IOUT_PAD  (sourced, to sg13g2_IOPadAnalog)
- IN2 ─[inmirror]─ Q2 ┘    DC ─ cascode   └─[outmirror]─ ICMP ──┐
-   ▲    ▲                     to VSS                            [comparator]── CMP ──► sequencer
-   └─┬──┘ test currents (EN1, EN2)   IREF (sunk, 1.35 or 1.48 × Itest) ┘             │
-   [testdac] ◄── D0, D1, SEL_HI ◄──────────────────────────────────────────────────┘
+ IN2 ─[inmirror]─ Q2 ┼─[tlcore]─ O1..O3 ─┼─[outmirror]─ IOUT_PAD  (sourced, to sg13g2_IOPadAnalog)
+ IN3 ─[inmirror]─ Q3 ┘    DC ─ cascode   └─[outmirror]─ ICMP ─┬─[comparator]── CMP ──► sequencer
+   ▲    ▲    ▲                to VSS                          │                        │
+   test groups: A into IN1 or IN3, B into IN2 or IN3          IREF (sunk, 1.35 or 1.48 × Itest)
+   [testdac] ◄── EN1..EN3 (the sequencer's steers), D0, D1, SEL_HI ◄─────────────────────┘
    [bias] ── VBN (DAC line), VBP (comparator), VBCP (output and M0 cascodes),
              VBCD (cascode on DC), VBCI (pin cascodes), VBCR (return cascode, a replica of Q),
              READY (outputs steered from their dumps)
@@ -190,10 +192,14 @@ session that made it. Both configurations ended in SIGNOFF PASS, and its
 | IN1, IN2 | current sink | channel currents, 0 to 1.4 uA, pin at VDD minus one PMOS VSG (0.58 V below VDD at 1.4 uA on the slow, cold corner) |
 | IOUT | current source | magnitude to the chip, compliance 0 to VDD - 0.35 V at 1.4 uA |
 | IOUT_PAD | current source | copy of IOUT for the analog pad |
-| EN1, EN2 | digital in | steer the test current into IN1 and IN2 |
+| EN1, EN2 | digital in | both high: test mode, from the sequencer's steers |
 | D0, D1, SEL_HI, CMP_EN | digital in | test code, reference select and comparator enable, from the sequencer |
 | CMP | digital out | 1 when ICMP exceeds IREF |
-| PD | digital in | power-down, asserted high; parks every line, forces IOUT and IOUT_PAD to zero and CMP low, and overrides test mode |
+| PD | digital in | power-down, asserted high; parks every line, the third channel's included, forces IOUT and IOUT_PAD to zero and CMP low, and overrides test mode |
+| IN3 | current sink | third channel, 0 to 1.4 uA, as IN1; unused, leave it open or tie it to VDD, never to VSS |
+| EN3 | digital in | from the sequencer's third steer: with one of EN1 and EN2 it steers a test group into IN3 (pairs 1-3 and 2-3); low when the third channel is unused |
+
+The top's ports end `... CMP PD IN3 EN3`, so the two-input port order is kept up to PD.
 
 ## Files
 
