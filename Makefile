@@ -7,7 +7,7 @@ RUNS := build/signoff/ditvecmag.sim
 
 include rtl/Makefile.inc
 
-.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot nodesets octant-plot
+.PHONY: all setup lock demo early crossings test signoff clean surface plots dynamic view view-fit power-plot nodesets octant-plot in3-tied
 
 all: rtl
 
@@ -69,6 +69,14 @@ plots: surface
 power-plot:
 	$(MATPLOTLIB)
 	python3 scripts/plot_datasheet.py power build/signoff/ditvecmag doc/power.png
+
+# The two-input benches with IN3 tied to VDD instead of open, outside CI
+# (doc/datasheet.rst, Three-input channel).
+TWO_INPUT_BENCHES := magnitude settling startup powerdown mismatch supply_current \
+	supply_rejection headroom function testmode window
+
+in3-tied: rtl layout
+	signoff sim $(CONFIG) $(TWO_INPUT_BENCHES) --at in3_tie=1 -j 8 --out build/in3-tied
 
 # Three-input error over the octant from the last sign-off run (doc/octant_error.png)
 octant-plot:

@@ -118,7 +118,7 @@ Operating conditions
      - input currents excluded (final sign-off run). The comparator's copy of M0 conducts
        into its dump outside test mode, so it counts here.
    * - supply current in power-down
-     - 3.48 nA typical, at most 103.5 nA (ff, 85 C)
+     - 4.65 nA typical, at most 131.6 nA (ff, 85 C)
      - with 1 uA in each channel, see Power-up and power-down
    * - PD falling to the first test
      - at least 50 us
@@ -135,7 +135,7 @@ Performance
 
 Every figure below comes from the final sign-off run of this revision, one run of
 ``signoff run signoff/ditvecmag.toml`` that ended in SIGNOFF PASS (its spec step took
-868 s on an 8-core machine). The table is written by ``scripts/readme_results.py`` from
+1598 s and its faults 389 s on an 8-core machine). The table is written by ``scripts/readme_results.py`` from
 that run's ``spec/values.csv`` and gives the worst value at each corner. Analog figures
 come from the whole circuit in ngspice with the drawn core extracted (capacitance only,
 from Magic) and the other blocks as schematics with estimated wire loads, which the
@@ -161,13 +161,13 @@ the project's rows, not the specification's.
      - at most 4 %
      - 1.28 %
      - 1.99 %
-     - 1.90 %
+     - 2.00 %
      - met
    * - magnitude error at 30 nA (error_30n)
      - at most 8 %
-     - 0.83 %
+     - 0.82 %
      - 0.30 %
-     - 5.99 %
+     - 6.47 %
      - met
    * - magnitude error, stretch (error_range_stretch)
      - at most 1.5 %, tt
@@ -177,33 +177,33 @@ the project's rows, not the specification's.
      - met, gates nothing
    * - magnitude error at 10 nA, stretch (error_10n_stretch)
      - at most 8 %, tt
-     - 1.43 %
+     - 1.42 %
      -
      -
      - met, gates nothing
    * - mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma)
      - at most 3 %
-     - 0.82 %
+     - 0.90 %
      -
      -
      - met
    * - settling to 1 % after 1 uA to 100 nA (settling)
      - at most 20 us
-     - 12.0 us
+     - 12.1 us
      - 10.1 us
-     - 14.7 us
+     - 15.3 us
      - met
    * - overshoot after the steps, 100 nA to 1.4 uA (stability)
      - at most 10 %
      - 0.00002 %
-     - 0.00003 %
      - 0.00002 %
+     - 0.001 %
      - met
    * - start-up after a 10 us or 1 ms supply ramp (startup)
      - at most 50 us
      - 23.2 us
-     - 32.0 us
-     - 10.0 us
+     - 31.9 us
+     - 10.1 us
      - met
    * - Iout change over 1.08 to 1.32 V (supply_rejection)
      - at most 2 %
@@ -225,21 +225,21 @@ the project's rows, not the specification's.
      - met
    * - whole circuit, turning inputs, typical (function_typical)
      - at most 4 %, tt
-     - 1.00 %
+     - 1.03 %
      -
      -
      - met
    * - whole circuit, turning inputs (function)
      - at most 4 %
-     - 1.00 %
+     - 1.03 %
      - 0.83 %
-     - 1.32 %
+     - 1.34 %
      - met
    * - test-mode error, worst code (test_mode_error)
      - at most 5 %
      - 1.17 %
      - 1.36 %
-     - 1.78 %
+     - 1.83 %
      - met
    * - pass bit (test_mode_pass)
      - at least 1
@@ -261,51 +261,51 @@ the project's rows, not the specification's.
      - met
    * - sequencer in the stock flow (logic_routing, logic_slack_slow, logic_slack_fast)
      - 0 violations, slack at least 0
-     - 0, 0.304 ns slow, 0.099 ns fast
+     - 0, 0.321 ns slow, 0.106 ns fast
      -
      -
      - met
    * - own: final Iout error after start-up (startup_final_error)
      - at most 4 %
-     - 0.25 %
-     - 0.68 %
+     - 0.28 %
      - 0.71 %
+     - 0.73 %
      - met
    * - own: bias current after start-up (startup_bias)
      - at most 3 %
-     - 0.00007 %
-     - 0.0010 %
-     - 0.00006 %
+     - 0.00008 %
+     - 0.0008 %
+     - 0.00005 %
      - met
    * - own: window low margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_low_margin)
      - at least 0 %
-     - 1.48 %
-     - 0.79 %
-     - 2.45 %
+     - 1.59 %
+     - 0.92 %
+     - 2.54 %
      - met
    * - own: window high margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_high_margin)
      - at least 0 %
-     - 0.73 %
-     - 0.37 %
-     - 0.58 %
+     - 1.15 %
+     - 0.87 %
+     - 0.90 %
      - met
    * - own: Iout above its final value from VDD at 1.08 V, 10 us and 1 ms ramps, 0 and 45 degrees (startup_peak)
      - at most 4 %
-     - 1.62 %
-     - 2.14 %
-     - 0.80 %
+     - 1.05 %
+     - 1.72 %
+     - 0.43 %
      - met
    * - own: supply current in power-down, typical (pd_current_typical)
      - at most 10 nA, tt
-     - 3.48 nA
+     - 4.65 nA
      -
      -
      - met
    * - own: supply current in power-down (pd_current)
      - at most 150 nA
-     - 3.48 nA
-     - 0.78 nA
-     - 103.50 nA
+     - 4.65 nA
+     - 0.99 nA
+     - 131.61 nA
      - met
    * - own: IOUT in power-down (pd_iout)
      - at most 1 nA
@@ -315,16 +315,76 @@ the project's rows, not the specification's.
      - met
    * - own: wake from PD to within 1 % at 100 nA (pd_wake)
      - at most 50 us
-     - 32.6 us
-     - 34.6 us
-     - 29.0 us
+     - 32.7 us
+     - 34.7 us
+     - 30.9 us
      - met
    * - own: Iout above its final value after two PD releases, 100 nA and 1 uA, 0 and 45 degrees (pd_wake_peak)
      - at most 4 %
      - 1.43 %
-     - 2.51 %
-     - 0.79 %
+     - 2.53 %
+     - 0.76 %
      - met
+   * - own: three inputs: magnitude error over the octant, 100 nA to 1 uA (error3_range)
+     - at most 4 %
+     - 2.54 %
+     - 3.29 %
+     - 2.13 %
+     - met
+   * - own: three inputs: magnitude error over the octant at 30 nA (error3_30n)
+     - at most 8 %
+     - 0.84 %
+     - 0.30 %
+     - 7.28 %
+     - met
+   * - own: three inputs: mismatch sigma along (1, 1, 1), 300 nA, 20 samples (mismatch3_sigma)
+     - at most 3 %, tt
+     - 0.78 %
+     -
+     -
+     - met
+   * - own: three inputs: settling to 1 % after 1 uA to 100 nA along (1, 1, 1) (settling3)
+     - at most 20 us
+     - 14.0 us
+     - 11.7 us
+     - 17.2 us
+     - met
+   * - own: three inputs: least saturation margin at 1.4 uA (headroom3)
+     - at least 0 mV, ss
+     -
+     - 64.4 mV
+     -
+     - met
+   * - own: three inputs: test-mode error, worst code of three pairs (test_mode3_error)
+     - at most 5 %
+     - 1.17 %
+     - 1.37 %
+     - 1.83 %
+     - met
+   * - own: three inputs: pass bit (test_mode3_pass)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - own: three inputs: window low margin, pairs 1-3 and 2-3, codes 0 and 3, mean less 3 sigma, 100 samples (window3_low_margin)
+     - at least 0 %
+     - 1.61 %
+     - 0.95 %
+     - 2.57 %
+     - met
+   * - own: three inputs: window high margin, pairs 1-3 and 2-3, codes 0 and 3, mean less 3 sigma, 100 samples (window3_high_margin)
+     - at least 0 %
+     - 1.10 %
+     - 0.81 %
+     - 0.86 %
+     - met
+   * - own: three inputs: model against transistors along (1, 1, 1), of 1 uA (model3_agreement)
+     - at most 0.5 %, tt
+     - 0.095 %
+     -
+     -
+     - met (model)
    * - own: view against the transistors, of 1 uA (view_agreement)
      - at most 0.5 %, tt
      - 0.010 %
@@ -333,19 +393,21 @@ the project's rows, not the specification's.
      - met
    * - own: view's settling against the transistors' (view_settling)
      - at most 30 %, tt
-     - 0.17 %
+     - 0.33 %
      -
      -
      - met
 
 .. end of the results table
 
-The design also holds targets of its own that are tighter than the rows. Static error is
-within 2 % from 100 nA to 1 uA at every corner (1.99 % on ss is the closest). The following
-targets are not reached and stand in ``signoff/pending`` with their attempts: the window
-margins at 1 % at every corner and code (least 0.37 %), the error at 45 degrees within
-1 % over the test-mode range on ss (-1.50 % at 707 nA, -1.94 % at 1 uA), 4 % at 30 nA on ff
-(5.99 %) and settling within 10 us (14.65 us on ff). Above 1 uA the error grows on the
+The design also holds targets of its own that are tighter than the rows. None of them is
+reached on every corner, and each stands in ``signoff/pending`` with its attempts: static
+error within 2 % from 100 nA to 1 uA (2.001 % on ff with IN3 open, 1.90 % before the
+third channel), the window margins at 1 % at every corner and code (least 0.87 % for two
+inputs and 0.81 % for the pairs with channel 3), the error at 45 degrees within 1 % over
+the test-mode range on ss (-1.50 % at 707 nA, -1.94 % at 1 uA), 4 % at 30 nA on ff
+(6.47 %, and 7.28 % over the octant) and settling within 10 us (15.29 us on ff, 17.21 us
+along (1, 1, 1)). Above 1 uA the error grows on the
 slow, cold corner as the loop goes further into moderate inversion. From 1 to 1.4 uA,
 which no row judges, the largest error is 1.71 %, 2.52 % and 0.70 % at tt, ss and ff
 (magnitude bench, err_1u4_pct).
@@ -394,9 +456,10 @@ lower and the error from rest grows.
 
 Iout after amplitude steps at 45 degrees from 1 uA to 100 nA, up to 1.4 uA, down to
 100 nA and back to 1 uA, on the three corners (settling bench). The slowest settling,
-14.65 us to 1 %, is the fall to 100 nA on the fast, hot corner, where the return line's
-gate capacitance sets the slowest pole. The falls from 1.4 uA take 0.1 us longer than
-those from 1 uA, the rises 2 to 3 us, and no step overshoots.
+15.29 us to 1 %, is the fall to 100 nA on the fast, hot corner, where the return line's
+gate capacitance sets the slowest pole. The falls from 1.4 uA take 0.1 to 0.2 us longer
+than those from 1 uA, the rises 2.0 to 3.1 us, and no step overshoots by more than
+0.0012 % (final sign-off run).
 
 .. image:: mismatch.png
 
@@ -405,12 +468,18 @@ corner (mismatch bench), with the model's sigma drawn about the samples' mean.
 
 .. image:: tlcore_layout.png
 
-The drawn core, 122 x 61 um (7442 um2), from ``make layout-png``. MB1, MB2, M0 and the
-three copies share one well in a common-centroid order, MC1 and MC2 share the N0 well,
-and each row ends in a dummy. M0's drain leaves the core as DM0, beside N0, for its
-cascode in the output mirror. ``signoff run signoff/tlcore.toml`` passes the kit's DRC,
-LVS against ``cells/tlcore.sp`` and extraction, and holds the core alone to 5 % (0.96,
-1.71 and 4.66 % at tt, ss and ff, extracted, with M0 as a plain diode in that bench).
+The drawn core, 168.94 x 65.56 um (11076 um2), from ``make layout-png``. MB1 to MB3, M0
+and the three copies share one well in a common-centroid order, MC1 to MC3 share the N0
+well as a common-centroid trio, the wells of P1 to P3 sit side by side, and each row ends
+in a dummy. M0's drain leaves the core as DM0, beside N0, for its cascode in the output
+mirror. ``signoff run signoff/tlcore.toml`` passes the kit's DRC, LVS against
+``cells/tlcore.sp`` (13 devices, 10 ports) and extraction (669 fF of wiring), and holds
+the core alone to 5 % with Q3 tied to VDD and M0 as a plain diode: 0.96 and 1.71 % at tt
+and ss, and 5.20 % at ff, which misses the row by 0.20 % and stands in
+``signoff/pending`` (extracted, the sign-off of this revision ends in SIGNOFF OPEN for
+it). MC3 adds the junction of its drain and its gate's tunnelling to N0's load, 0.54 % at
+30 nA on that corner, and the design notes record three attempts at it. In the whole
+circuit the two-input error at 30 nA on ff is the error_30n row of the table above.
 
 Power-up and power-down
 -----------------------
@@ -454,49 +523,53 @@ peaks are Iout's largest value above its final value.
      - ss
      - ff
    * - supply current in power-down
-     - 3.48 nA
-     - 0.78 nA
-     - 103.5 nA
+     - 4.65 nA
+     - 0.99 nA
+     - 131.6 nA
    * - IOUT in power-down
      - 0.078 nA
      - 0.258 nA
      - 0.008 nA
    * - PD falling to Iout within 1 %, 100 nA, 45 degrees
-     - 32.65 us
-     - 34.63 us
-     - 29.04 us
+     - 32.74 us
+     - 34.69 us
+     - 30.86 us
    * - the same after a PD of 20 us
-     - 32.59 us
-     - 34.63 us
-     - 28.93 us
+     - 32.64 us
+     - 34.68 us
+     - 29.97 us
    * - the same at 30 nA (printed, no row)
-     - 97.95 us
-     - 38.58 us
-     - 83.66 us
+     - 98.14 us
+     - 40.08 us
+     - 86.54 us
    * - largest peak after the PD releases, 100 nA and 1 uA, 0 and 45 degrees
      - 1.43 %
-     - 2.51 %
-     - 0.79 %
-   * - largest peak at the 30 nA wake (printed, no row)
-     - 0.002 %
-     - 1.01 %
-     - 0.008 %
+     - 2.53 %
+     - 0.76 %
+   * - largest peak at the 30 nA wake, 45 degrees (printed, no row)
+     - 0.0001 %
+     - 1.35 %
+     - 0.004 %
    * - start-up after a 10 us supply ramp, 300 nA
-     - 23.22 us
-     - 32.03 us
-     - 10.03 us
+     - 23.20 us
+     - 31.91 us
+     - 10.07 us
    * - largest peak from VDD at 1.08 V, 10 us and 1 ms ramps, 0 and 45 degrees, 300 nA
-     - 1.62 %
-     - 2.14 %
-     - 0.80 %
+     - 1.05 %
+     - 1.72 %
+     - 0.43 %
 
-At 30 nA the wake takes 97.95 us at tt and 83.66 us at ff to come within 1 %, because
+With the third input mirror parked as well, power-down on ff draws 131.6 nA, 28 nA more
+than the 103.5 nA of the revision before the third channel, against the row's 150 nA;
+how it splits among the blocks has not been measured.
+
+At 30 nA the wake takes 98.14 us at tt and 86.54 us at ff to come within 1 %, because
 each return line charges from VSS with 21 nA, but Iout approaches from below. Two short
 events show in the waveforms that no row judges. As PD rises, IOUT carries a spike of
 about 70 nA for 40 to 80 ns (+75 % at 100 nA, +5 to +8 % at 1 uA), and as READY opens the
 outputs IOUT sinks up to 10 nA for a moment. Their signs fit the charge of the output
 gates' switching edges, whose PMOS is wider than their NMOS, but we have not traced them
-further. They stand in ``signoff/pending``. Outside the sign-off we ran the powerdown bench at the crossings on this revision, at
+further. They stand in ``signoff/pending``. Outside the sign-off we ran the powerdown bench at the crossings on revision b112745, before the third channel, at
 100 nA and 45 degrees: the wake takes 35.79 us on ss, -20 C, 1.32 V and 29.31 us on
 ff, 85 C, 1.08 V, and power-down draws 1.10 nA and 85.8 nA there. The start-up
 bench at 30 nA and 45 degrees peaks 3.75 % (ff, 85 C, 1.32 V) and 3.10 % (ff, 85 C,
@@ -506,9 +579,9 @@ A test must start at least 50 us after PD falls, because the comparator stays di
 until READY. A test started earlier fails rather than passes.
 
 The sequencer sits on the chip's digital supply, so its leakage is not in these figures.
-The flow bench takes it from the stock flow's power report: 164.71 nA at the slow
-corner (1.08 V, 125 C), 70.48 nA at the fast corner (1.32 V, -40 C) and
-33.91 nA at the typical one (1.2 V), for 222 cells.
+The flow bench takes it from the stock flow's power report: 169.49 nA at the slow
+corner (1.08 V, 125 C), 69.66 nA at the fast corner (1.32 V, -40 C) and
+34.12 nA at the typical one (1.2 V), for 196 cells (final sign-off run).
 
 Views
 -----
@@ -518,19 +591,21 @@ at chip level. ``make view`` compiles it with OpenVAF into ``build/views/ditvecm
 and ``views/ditvecmag.sp`` wraps it in a subcircuit with the top's name and pins, so a
 chip deck loads the OSDI file (``pre_osdi`` in .control or ``osdi`` in .spiceinit) and
 includes that file instead of ``cells/ditvecmag.sp``. The view gives each input pin as a
-PMOS diode below VDD with its capacitance, Iout = sqrt(I1² + I2²) with the static error
-curve of the transistors at tt, a lag whose time constant scales with 1/Iout as the
+PMOS diode below VDD with its capacitance, IN3 included, Iout = sqrt(I1² + I2² + I3²)
+with the two-input static error curve of the transistors at tt (not fitted along
+(1, 1, 1)), a lag whose time constant scales with 1/Iout as the
 signal path's does, the output compliance to VDD - 0.35 V, the supply current, and PD
-and the power-up delay as continuous-time lags. It does not model the self-test: EN1,
-EN2, D0, D1, SEL_HI and CMP_EN are accepted and ignored, and CMP stays low. Its constants
+and the power-up delay as continuous-time lags. It does not model the self-test: EN1
+to EN3, D0, D1, SEL_HI and CMP_EN are accepted and ignored, and CMP stays low. Its constants
 were fitted to the transistors at tt (``make view-fit``, ``views/fit.txt``) and the ready
-delay to the powerdown bench's wake on this revision.
+delay to the powerdown bench's wake on revision b112745, before the third channel; the view
+bench of this revision's sign-off holds them to the transistors.
 
 The view bench runs the view and the transistors side by side at tt. In the final
 sign-off run the largest static difference at 45 degrees from 30 nA to 1 uA is
-0.0101 % of 1 uA (view_agreement, at most 0.5 %), and after the 1 uA to 100 nA step
-the transistors settle in 11.990 us and the view in 12.010 us (view_settling,
-0.17 % apart, at most 30 %). Other corners are not fitted.
+0.0102 % of 1 uA (view_agreement, at most 0.5 %), and after the 1 uA to 100 nA step
+the transistors settle in 12.05 us and the view in 12.01 us (view_settling,
+0.33 % apart, at most 30 %). Other corners are not fitted.
 
 An xschem symbol, ``views/ditvecmag.sym``, places the macro in a schematic with every pin
 and its direction and the subcircuit's name. The project's tests netlist a small
@@ -590,11 +665,19 @@ degrees and prints gap_pct, the largest difference over 30 nA to 1 uA in percent
    * - gap to the transistors, 30 nA to 1 uA, of 1 uA
      - 0.066 %
      - 0.030 %
-     - 0.163 %
+     - 0.157 %
+   * - the same along (1, 1, 1), three inputs
+     - 0.095 %
+     - 0.062 %
+     - 0.224 %
    * - sigma at 300 nA and 45 degrees
      - 0.80 %
      - 0.94 %
      - 0.68 %
+   * - sigma at 300 nA along (1, 1, 1), three inputs
+     - 0.72 %
+     - 0.84 %
+     - 0.61 %
    * - test DAC leakage into a pin, DAC off
      - 1.1 pA
      - 0.7 pA
@@ -737,7 +820,9 @@ high).
    * - RST_N
      - asserted asynchronously, released on the second clock edge after it rises
 
-The sequencer is @@FLOW@@ (final sign-off run, logic_flow). PD reaches it through a flop
+The sequencer is 196 cells and 3407.4 um2 after the stock flow (slow and fast corners,
+5 % derate, 10 MHz clock), with no routing violation and 0.3207 ns and 0.1057 ns of slack
+(final sign-off run, logic_flow). PD reaches it through a flop
 that PD sets at once, so a PD shorter than a clock still ends a run with PASS low and DONE
 set.
 
@@ -767,27 +852,30 @@ fixed-seed samples, with sigma in brackets, from the final sign-off run (extract
      - code 3, low
      - code 3, high
    * - tt
-     - 3.06 % (0.97 %)
-     - 0.73 % (0.88 %)
-     - 1.48 % (0.73 %)
-     - 3.47 % (0.67 %)
+     - 3.12 % (0.88 %)
+     - 1.15 % (0.81 %)
+     - 1.59 % (0.66 %)
+     - 3.79 % (0.60 %)
    * - ss, -20 C, 1.08 V
-     - 2.27 % (1.17 %)
-     - 0.37 % (1.06 %)
-     - 0.79 % (0.89 %)
-     - 3.23 % (0.81 %)
+     - 2.36 % (1.06 %)
+     - 0.87 % (0.97 %)
+     - 0.92 % (0.80 %)
+     - 3.61 % (0.73 %)
    * - ff, 85 C, 1.32 V
-     - 4.25 % (0.80 %)
-     - 0.58 % (0.73 %)
-     - 2.45 % (0.60 %)
-     - 3.33 % (0.54 %)
+     - 4.34 % (0.73 %)
+     - 0.90 % (0.66 %)
+     - 2.54 % (0.54 %)
+     - 3.58 % (0.49 %)
 
-Every entry is above the rows' 0 %, and four of the twelve fall short of the design's own
-1 % target. At code 0 the high margin's mean is 2.8 to 3.6 %, because the idle channels'
-1 GOhm networks add about 1 % to what the signal path sees and the path reads slightly
-high at 70 to 142 nA a channel. At code 3 on ss the low margin's mean is 3.5 %, with the
-path at -1.5 %. The rows rest on 100 samples of one draw. Twenty samples estimate sigma
-only to about ±16 %, and the 20-sample rows of earlier revisions read favourably.
+Every entry is above the rows' 0 %, and three of the twelve fall short of the design's
+own 1 % target. At code 0 the high margin's mean is 2.9 to 3.8 %, because the idle
+channels' 1 GOhm networks add about 1 % to what the signal path sees and the path reads
+slightly high at 70 to 142 nA a channel. At code 3 on ss the low margin's mean is 3.3 %.
+Against the revision before the third channel, ICMP/IREF sits about 0.2 % lower in the
+mean (low margins down, high margins up by that much), which we have not traced, and
+each fixed seed now draws a different sample, because the netlist holds more devices;
+sigma moved by up to 9 %, within what 100 samples resolve (about ±7 % at one sigma).
+The rows rest on 100 samples of one draw.
 
 Sigma budget
 ^^^^^^^^^^^^
@@ -857,8 +945,248 @@ Each entry is low margin / high margin, in %.
 
 Every other group (DAC switches, gate and cascode lines, logic, the bias, the pin
 cascodes, MO1, MO2 and the comparator) reads below 0.05 %. With the pin pair at W/L 1
-the final sign-off run gives 1.17 / 1.06 % at code 0 and 0.89 / 0.81 % at code 3 from 100
+the final sign-off run gives 1.06 / 0.97 % at code 0 and 0.80 / 0.73 % at code 3 from 100
 samples. The returns
 and MO3 against M0 are the largest terms. Their area would cost settling (the return line
 sets it) or the 30 nA error on the fast, hot corner (a wider M0), so the design notes
 record what each attempt bought.
+
+Three-input channel
+-------------------
+
+IN3 feeds a third input mirror and a third loop (MB3, MA3, MC3) on the same M0, so that
+Iout = sqrt(I1² + I2² + I3²). EN3 steers the test DAC's groups into IN3: group A goes
+into IN1 or IN3 and group B into IN2 or IN3, IN3 takes a group only for exactly the pairs
+1-3 and 2-3, and the reference is on only when exactly two channels are steered. PD parks
+the third channel as the other two, and its return line is precharged with the others at
+power-up and at every release of PD. Unused, IN3 is left open or tied to VDD (never to
+VSS), and EN3 is held low; the two-input rows above are signed off with IN3 open.
+
+Rows
+^^^^
+
+Own rows of the three-input channel in the final sign-off run (worst value at each
+corner, whole circuit with the extracted core). The octant runs θ from channel 1 to
+channel 2 and φ from that plane towards channel 3, both from 0 to 90 degrees in 15 degree
+steps, 43 directions in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - error over the octant, 100 nA to 1 uA (error3_range)
+     - at most 4 %
+     - 2.54 %
+     - 3.29 %
+     - 2.13 %
+   * - error over the octant at 30 nA (error3_30n)
+     - at most 8 %
+     - 0.84 %
+     - 0.30 %
+     - 7.28 %
+   * - sigma along (1, 1, 1) at 300 nA, 20 samples (mismatch3_sigma)
+     - at most 3 %, tt
+     - 0.78 %
+     -
+     -
+   * - settling to 1 % after 1 uA to 100 nA along (1, 1, 1) (settling3)
+     - at most 20 us
+     - 14.0 us
+     - 11.7 us
+     - 17.2 us
+   * - least saturation margin, 1.4 uA along each axis and (1, 1, 1) (headroom3)
+     - at least 0 mV, ss
+     -
+     - 64.4 mV
+     -
+   * - test-mode error, worst of 12 checks (test_mode3_error)
+     - at most 5 %
+     - 1.17 %
+     - 1.37 %
+     - 1.83 %
+   * - pass bit with EN3 high (test_mode3_pass)
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - window low margin, pairs 1-3 and 2-3, codes 0 and 3 (window3_low_margin)
+     - at least 0 %
+     - 1.61 %
+     - 0.95 %
+     - 2.57 %
+   * - window high margin, pairs 1-3 and 2-3, codes 0 and 3 (window3_high_margin)
+     - at least 0 %
+     - 1.10 %
+     - 0.81 %
+     - 0.86 %
+   * - model against transistors along (1, 1, 1), of 1 uA (model3_agreement)
+     - at most 0.5 %, tt
+     - 0.095 %
+     -
+     -
+
+Every row is met. The two thin ones that the plan foresaw read 7.28 % at 30 nA on ff
+against 8 % and 17.21 us of settling on ff against 20 us, and the two-input rows, with
+IN3 open, stay met (table above).
+
+.. image:: octant_error.png
+
+The error over the octant at each corner, worst from 100 nA to 1 uA (top) and at 30 nA
+(bottom, signed), from the magnitude3 bench of the final sign-off run (``make
+octant-plot``). At 30 nA on the fast, hot corner the error is largest near (1, 1, 1)
+(θ = 45, φ = 30 to 45 degrees) and least on the axes. From
+100 nA to 1 uA it is largest on the slow, cold corner in the same directions.
+
+Window margins of the pairs with channel 3, mean less three sigma of 100 fixed-seed
+samples with sigma in brackets (window3 bench, final sign-off run). The pair 1-2 is the
+two-input window above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - corner, pair
+     - code 0, low
+     - code 0, high
+     - code 3, low
+     - code 3, high
+   * - tt, 1-3
+     - 3.15 % (0.89 %)
+     - 1.10 % (0.81 %)
+     - 1.61 % (0.66 %)
+     - 3.76 % (0.60 %)
+   * - tt, 2-3
+     - 3.26 % (0.85 %)
+     - 1.22 % (0.77 %)
+     - 1.71 % (0.62 %)
+     - 3.86 % (0.57 %)
+   * - ss, -20 C, 1.08 V, 1-3
+     - 2.39 % (1.07 %)
+     - 0.81 % (0.97 %)
+     - 0.95 % (0.80 %)
+     - 3.58 % (0.73 %)
+   * - ss, -20 C, 1.08 V, 2-3
+     - 2.52 % (1.02 %)
+     - 0.95 % (0.93 %)
+     - 1.07 % (0.76 %)
+     - 3.71 % (0.69 %)
+   * - ff, 85 C, 1.32 V, 1-3
+     - 4.36 % (0.73 %)
+     - 0.86 % (0.66 %)
+     - 2.57 % (0.53 %)
+     - 3.57 % (0.49 %)
+   * - ff, 85 C, 1.32 V, 2-3
+     - 4.46 % (0.70 %)
+     - 0.95 % (0.64 %)
+     - 2.63 % (0.51 %)
+     - 3.64 % (0.46 %)
+
+Every entry is above the rows' 0 %. Each margin's sigma is within 0.05 % of the pair
+1-2's at the same corner and code (two-input window above), and each mean within 0.06 %.
+The least, 0.81 % (ss, code 0, high, pair 1-3), is 0.06 % below the two-input window's
+least. Five of the 24 entries fall short of the design's own 1 % target
+(``signoff/pending``).
+
+Test run
+^^^^^^^^
+
+With EN3 high the run takes 141 clocks from the enables' rise to DONE (143 when RST_N
+rises with them), against 49 with EN3 low: three pairs of ten clocks on code 0 and four
+codes of nine clocks. The testmode3 bench runs the sequencer in d_cosim from reset with
+all three enables high and reads Iout against sqrt(2) times the test current of a second
+DAC on the same gate line at each of the twelve checks.
+
+The tester's clock was stepped on the slow, cold corner with channel 3 starting from idle
+(testmode3 bench, extracted core, one run per period on this revision outside the
+sign-off, with a largest step of 50 ns):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - CLK
+     - worst test-mode error
+     - PASS
+     - note
+   * - 100 kHz
+     - 1.37 %
+     - 1
+     - the specified clock
+   * - 200 kHz
+     - 1.37 %
+     - 1
+     -
+   * - 333 kHz
+     - 1.87 %
+     - 1
+     -
+   * - 500 kHz
+     - 2.31 %
+     - 1
+     - first check of the pair 1-2 worst
+   * - 1 MHz
+     - 5.47 %
+     - 0
+     - code 2 of every pair 5.2 to 5.5 % off after five clocks, and -2.98 % at the first
+       check of the pair 1-3, with channel 3 from idle
+   * - 1.43 MHz and 2 MHz
+     - 98.6 and 99.0 %
+     - 0
+     - the channels do not reach their currents in the low reference's five clocks
+
+The limit on that corner lies between 500 kHz and 1 MHz, set by the code steps more than
+by channel 3's start from idle. CLK is specified up to 100 kHz (Operating conditions).
+
+Model
+^^^^^
+
+The model takes any number of inputs with the same parameters from the block
+simulations. Along (1, 1, 1) it follows the transistors within 0.095 % of 1 uA from
+30 nA to 1 uA at tt (model3_agreement), and it gives the three-input sigma at 300 nA as
+0.724 % at tt (the mismatch3 bench reads 0.78 % from 20 samples), term by term:
+pin pairs 0.264 %, returns 0.399 %, core loops 0.233 %, M0 0.220 % and the output copy 0.440 % (model bench, final sign-off run).
+
+Gate area
+^^^^^^^^^
+
+Gate area, W times L summed over every transistor of each block as drawn in its netlist
+(``python3 scripts/gate_area.py`` on this revision):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - block
+     - instances
+     - gate area
+   * - bias
+     - 1
+     - 1606 um2, with a rppd resistor (0.5u x 20.2u, 39 bends) and an 18 x 18 um MIM
+       capacitor beside it
+   * - input mirror
+     - 3
+     - 3404 um2 each
+   * - translinear core
+     - 1
+     - 2633 um2 (drawn: 11076 um2)
+   * - output mirror
+     - 1
+     - 204 um2
+   * - test DAC
+     - 1
+     - 40033 um2, nearly all in the 120 um long unit cells
+   * - comparator
+     - 1
+     - 112 um2
+   * - all analog blocks
+     -
+     - 54800 um2
+
+The third channel adds one input mirror (3404 um2), three loop devices in the core
+(608 um2) and a third switch to IN3 in each of the DAC's six group cells. The sequencer is
+3407.4 um2 (196 cells) of standard cells after the stock flow (Test mode).

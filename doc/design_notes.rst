@@ -528,9 +528,10 @@ all of it, so the copies run high. Three attempts, on the schematic core at ff:
   5.21 %. It stays over the row, doubles MC3's mismatch and breaks the common-centroid
   trio of the drawn N0 well, so it was not drawn.
 
-The row stays in ``signoff/pending`` with 5.20 %. In the whole circuit the DC cascode
-holds DC higher than the core's bench does, and the two-input error at 30 nA on ff with
-IN3 open is the error_30n row of the final sign-off run (README).
+The row stays in ``signoff/pending`` with 5.20 %. In the whole circuit, with IN3 open,
+the two-input error at 30 nA on ff went from 5.99 % to 6.47 % (error_30n, final sign-off
+run), against the plan review's estimate of +0.14 % from MC3's channel alone, and the static
+error from 100 nA to 1 uA on ff from 1.90 % to 2.001 %.
 
 Window bench with three inputs
 ------------------------------
@@ -588,3 +589,7 @@ Benches
 * The view bench swaps the top in the fixture, and found no top once the fixture
   included the shared part (fixture_top.sp) that the three-input fixture also takes.
   It now writes the included fixtures into its copy before the swap.
+* The first full sign-off with the third-channel fault failed that fault's build: the
+  kit's PCell library writes each preprocessed module to a fixed name in TMPDIR and
+  deletes it after loading, and the two layout faults built the core at once, so one
+  build found the other's file gone. Each layout build now runs with a TMPDIR of its own.

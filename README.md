@@ -36,7 +36,7 @@ with no mirror between them. The core (`cells/tlcore.sp`) is drawn by
 `scripts/layout/tlcore.py` from the kit's PCells as a common-centroid array with
 dummies, and every bench simulates its extracted netlist inside the whole circuit.
 
-![Layout of the translinear core, 122 x 61 um](doc/tlcore_layout.png)
+![Layout of the translinear core, 168.94 x 65.56 um](doc/tlcore_layout.png)
 
 The picture comes from `make layout-png`.
 
@@ -61,82 +61,109 @@ and the same script writes the datasheet's table.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 1.28 % | 1.99 % | 1.90 % | met |
-| magnitude error at 30 nA (error_30n) | at most 8 % | 0.83 % | 0.30 % | 5.99 % | met |
+| magnitude error, 100 nA to 1 uA (error_range) | at most 4 % | 1.28 % | 1.99 % | 2.00 % | met |
+| magnitude error at 30 nA (error_30n) | at most 8 % | 0.82 % | 0.30 % | 6.47 % | met |
 | magnitude error, stretch (error_range_stretch) | at most 1.5 %, tt | 1.28 % | | | met, gates nothing |
-| magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 1.43 % | | | met, gates nothing |
-| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 0.82 % | | | met |
-| settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 12.0 us | 10.1 us | 14.7 us | met |
-| overshoot after the steps, 100 nA to 1.4 uA (stability) | at most 10 % | 0.00002 % | 0.00003 % | 0.00002 % | met |
-| start-up after a 10 us or 1 ms supply ramp (startup) | at most 50 us | 23.2 us | 32.0 us | 10.0 us | met |
+| magnitude error at 10 nA, stretch (error_10n_stretch) | at most 8 %, tt | 1.42 % | | | met, gates nothing |
+| mismatch sigma at 45 degrees, 300 nA, 20 samples (mismatch_sigma) | at most 3 % | 0.90 % | | | met |
+| settling to 1 % after 1 uA to 100 nA (settling) | at most 20 us | 12.1 us | 10.1 us | 15.3 us | met |
+| overshoot after the steps, 100 nA to 1.4 uA (stability) | at most 10 % | 0.00002 % | 0.00002 % | 0.001 % | met |
+| start-up after a 10 us or 1 ms supply ramp (startup) | at most 50 us | 23.2 us | 31.9 us | 10.1 us | met |
 | Iout change over 1.08 to 1.32 V (supply_rejection) | at most 2 % | 0.30 % | 0.15 % | 0.32 % | met |
 | supply current at 1 uA (supply_current) | at most 20 uA, tt | 8.34 uA | | | met |
 | least saturation margin at 1.4 uA (headroom) | at least 0 mV, ss | | 64.4 mV | | met |
-| whole circuit, turning inputs, typical (function_typical) | at most 4 %, tt | 1.00 % | | | met |
-| whole circuit, turning inputs (function) | at most 4 % | 1.00 % | 0.83 % | 1.32 % | met |
-| test-mode error, worst code (test_mode_error) | at most 5 % | 1.17 % | 1.36 % | 1.78 % | met |
+| whole circuit, turning inputs, typical (function_typical) | at most 4 %, tt | 1.03 % | | | met |
+| whole circuit, turning inputs (function) | at most 4 % | 1.03 % | 0.83 % | 1.34 % | met |
+| test-mode error, worst code (test_mode_error) | at most 5 % | 1.17 % | 1.36 % | 1.83 % | met |
 | pass bit (test_mode_pass) | at least 1 | 1 | 1 | 1 | met |
 | model against transistors, of 1 uA (model_agreement) | at most 0.5 %, tt | 0.066 % | | | met (model) |
 | sequencer testbench and reset test in Icarus (logic_bench, logic_reset) | 0 failures, 0 unknown output bits | 0, 0 | | | met |
-| sequencer in the stock flow (logic_routing, logic_slack_slow, logic_slack_fast) | 0 violations, slack at least 0 | 0, 0.304 ns slow, 0.099 ns fast | | | met |
-| own: final Iout error after start-up (startup_final_error) | at most 4 % | 0.25 % | 0.68 % | 0.71 % | met |
-| own: bias current after start-up (startup_bias) | at most 3 % | 0.00007 % | 0.0010 % | 0.00006 % | met |
-| own: window low margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_low_margin) | at least 0 % | 1.48 % | 0.79 % | 2.45 % | met |
-| own: window high margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_high_margin) | at least 0 % | 0.73 % | 0.37 % | 0.58 % | met |
-| own: Iout above its final value from VDD at 1.08 V, 10 us and 1 ms ramps, 0 and 45 degrees (startup_peak) | at most 4 % | 1.62 % | 2.14 % | 0.80 % | met |
-| own: supply current in power-down, typical (pd_current_typical) | at most 10 nA, tt | 3.48 nA | | | met |
-| own: supply current in power-down (pd_current) | at most 150 nA | 3.48 nA | 0.78 nA | 103.50 nA | met |
+| sequencer in the stock flow (logic_routing, logic_slack_slow, logic_slack_fast) | 0 violations, slack at least 0 | 0, 0.321 ns slow, 0.106 ns fast | | | met |
+| own: final Iout error after start-up (startup_final_error) | at most 4 % | 0.28 % | 0.71 % | 0.73 % | met |
+| own: bias current after start-up (startup_bias) | at most 3 % | 0.00008 % | 0.0008 % | 0.00005 % | met |
+| own: window low margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_low_margin) | at least 0 % | 1.59 % | 0.92 % | 2.54 % | met |
+| own: window high margin, codes 0 and 3, mean less 3 sigma, 100 samples (window_high_margin) | at least 0 % | 1.15 % | 0.87 % | 0.90 % | met |
+| own: Iout above its final value from VDD at 1.08 V, 10 us and 1 ms ramps, 0 and 45 degrees (startup_peak) | at most 4 % | 1.05 % | 1.72 % | 0.43 % | met |
+| own: supply current in power-down, typical (pd_current_typical) | at most 10 nA, tt | 4.65 nA | | | met |
+| own: supply current in power-down (pd_current) | at most 150 nA | 4.65 nA | 0.99 nA | 131.61 nA | met |
 | own: IOUT in power-down (pd_iout) | at most 1 nA | 0.078 nA | 0.258 nA | 0.008 nA | met |
-| own: wake from PD to within 1 % at 100 nA (pd_wake) | at most 50 us | 32.6 us | 34.6 us | 29.0 us | met |
-| own: Iout above its final value after two PD releases, 100 nA and 1 uA, 0 and 45 degrees (pd_wake_peak) | at most 4 % | 1.43 % | 2.51 % | 0.79 % | met |
+| own: wake from PD to within 1 % at 100 nA (pd_wake) | at most 50 us | 32.7 us | 34.7 us | 30.9 us | met |
+| own: Iout above its final value after two PD releases, 100 nA and 1 uA, 0 and 45 degrees (pd_wake_peak) | at most 4 % | 1.43 % | 2.53 % | 0.76 % | met |
+| own: three inputs: magnitude error over the octant, 100 nA to 1 uA (error3_range) | at most 4 % | 2.54 % | 3.29 % | 2.13 % | met |
+| own: three inputs: magnitude error over the octant at 30 nA (error3_30n) | at most 8 % | 0.84 % | 0.30 % | 7.28 % | met |
+| own: three inputs: mismatch sigma along (1, 1, 1), 300 nA, 20 samples (mismatch3_sigma) | at most 3 %, tt | 0.78 % | | | met |
+| own: three inputs: settling to 1 % after 1 uA to 100 nA along (1, 1, 1) (settling3) | at most 20 us | 14.0 us | 11.7 us | 17.2 us | met |
+| own: three inputs: least saturation margin at 1.4 uA (headroom3) | at least 0 mV, ss | | 64.4 mV | | met |
+| own: three inputs: test-mode error, worst code of three pairs (test_mode3_error) | at most 5 % | 1.17 % | 1.37 % | 1.83 % | met |
+| own: three inputs: pass bit (test_mode3_pass) | at least 1 | 1 | 1 | 1 | met |
+| own: three inputs: window low margin, pairs 1-3 and 2-3, codes 0 and 3, mean less 3 sigma, 100 samples (window3_low_margin) | at least 0 % | 1.61 % | 0.95 % | 2.57 % | met |
+| own: three inputs: window high margin, pairs 1-3 and 2-3, codes 0 and 3, mean less 3 sigma, 100 samples (window3_high_margin) | at least 0 % | 1.10 % | 0.81 % | 0.86 % | met |
+| own: three inputs: model against transistors along (1, 1, 1), of 1 uA (model3_agreement) | at most 0.5 %, tt | 0.095 % | | | met (model) |
 | own: view against the transistors, of 1 uA (view_agreement) | at most 0.5 %, tt | 0.010 % | | | met |
-| own: view's settling against the transistors' (view_settling) | at most 30 %, tt | 0.17 % | | | met |
+| own: view's settling against the transistors' (view_settling) | at most 30 %, tt | 0.33 % | | | met |
 
 <!-- end of the results table -->
 
-The window rows give the lesser of codes 0 and 3 at each corner, over 100 fixed-seed
-samples. All four margins at every corner and code, their sigma, and the sigma budget
-term by term (transistors and model side by side) are in the datasheet's Test mode
-section. The error from 1 to 1.4 uA, above the specified range, is 1.71 %, 2.52 % and
-0.70 % at tt, ss and ff (magnitude bench, err_1u4_pct, no row).
+The window rows give the lesser of codes 0 and 3 (and of the pairs 1-3 and 2-3 for the
+window3 rows) at each corner, over 100 fixed-seed samples. Every margin at every corner,
+code and pair, their sigma, and the sigma budget term by term (transistors and model
+side by side) are in the datasheet's Test mode and Three-input channel sections. The
+error from 1 to 1.4 uA, above the specified range, is 1.71 %, 2.52 % and 0.70 % at tt,
+ss and ff (magnitude bench, err_1u4_pct, no row).
 
-PD (asserted high) parks the macro and draws 3.48 nA at tt and at most 103.5 nA (ff,
-85 C) with 1 uA in each channel. At power-up and at every release of PD the copies of M0
-conduct into dumps until a ready delay has passed, so Iout rises once to its final value:
-its largest value above the final one is 2.14 % after a supply ramp and 2.51 % after a
-PD release, and the wake takes 29.04 to 34.63 us at 100 nA (final sign-off run, schematic
-with the extracted core). As PD
-rises, IOUT carries a spike of about 70 nA for 40 to 80 ns, which no row judges and which
-stands in `signoff/pending`. A behavioural view in Verilog-A (`views/ditvecmag.va`, built
-by `make view`) agrees with the transistors (extracted core) within 0.0101 % of 1 uA at tt
-in the view bench of the final sign-off run, and an xschem
-symbol (`views/ditvecmag.sym`) places the macro in a schematic. The datasheet describes
-both.
+The third channel follows the same rows as its own: the error over the octant of
+directions (θ and φ from 0 to 90 degrees in 15 degree steps) reads at most 3.29 % from
+100 nA to 1 uA (ss) and 7.28 % at 30 nA (ff, against 8 %), and settling along (1, 1, 1)
+takes up to 17.21 us (ff, against 20 us). With EN3 high the self-test runs the window on
+the pairs 1-2, 1-3 and 2-3 in 141 clocks and passes at every corner; on the slow, cold
+corner it still passed at 500 kHz and failed at 1 MHz (datasheet). With IN3 open, as in
+every two-input row above, the two-input rows stay met; the runs with IN3 tied to VDD are
+in the datasheet's Three-input channel section.
+
+![Three-input error over the octant at the three corners](doc/octant_error.png)
+
+PD (asserted high) parks the macro, the third channel included, and draws 4.65 nA at tt
+and at most 131.6 nA (ff, 85 C) with 1 uA in each of two channels. At power-up and at
+every release of PD the copies of M0 conduct into dumps until a ready delay has passed,
+so Iout rises once to its final value: its largest value above the final one is 1.72 %
+after a supply ramp and 2.53 % after a PD release, and the wake takes 30.86 to 34.69 us
+at 100 nA (final sign-off run, schematic with the extracted core). As PD rises, IOUT
+carries a spike of about 70 nA for 40 to 80 ns, which no row judges and which stands in
+`signoff/pending`. A behavioural view in Verilog-A (`views/ditvecmag.va`, built by `make
+view`) agrees with the transistors (extracted core) within 0.0102 % of 1 uA at tt in the
+view bench of the final sign-off run, and an xschem symbol (`views/ditvecmag.sym`)
+places the macro in a schematic. The datasheet describes both.
 
 The core alone has a configuration of its own, `signoff/tlcore.toml` (kind analog), which
 runs the kit's DRC, LVS against `cells/tlcore.sp` and extraction, and holds the core's
-vector-length error at 45 degrees from 30 nA to 1 uA, with test currents at its ports,
-to 5 %. Its sign-off passes with 4.66 % (extracted, worst at ff), 7442 um2 and 474 fF of
-wiring. M0's drain leaves the core as its own port DM0, beside N0, for M0's cascode in
-the output mirror. The script `scripts/layout/rules.py` measures LU.b and the spacing beside wide
-metal lines on the drawn core (`make rules`), because the kit's deck as run leaves its
-latch-up rules out. The core has no N+ area outside a well, so LU.b measures none there.
+vector-length error at 45 degrees from 30 nA to 1 uA, with test currents at its ports and
+Q3 tied to VDD, to 5 %. DRC, LVS (13 devices) and extraction pass, with 11076 um2 and
+669 fF of wiring, but the error reads 5.20 % at 30 nA on ff (0.96 % and 1.71 % at tt and
+ss, extracted), so that sign-off ends in SIGNOFF OPEN: MC3, idle in the N0 well, adds the
+leakage of its drain junction and its gate to N0. The row stands in `signoff/pending` with
+three recorded attempts. M0's drain leaves the core as its own port DM0, beside N0, for
+M0's cascode in the output mirror. The script `scripts/layout/rules.py` measures LU.b and
+the spacing beside wide metal lines on the drawn core (`make rules`), because the kit's
+deck as run leaves its latch-up rules out. The core has no N+ area outside a well, so
+LU.b measures none there.
 
 The figures closest to their limits are where a change would show first: the error at
-30 nA on the fast, hot corner (5.99 % against 8 %), the settling on the same corner
-(14.65 us against 20 us), the high window margin at code 0 on the slow, cold corner
-(0.37 % above zero over 100 samples) and the supply current in power-down on the fast,
-hot corner (103.5 nA against 150 nA). The static error from 100 nA to 1 uA stays within the architecture's
-own 2 % at every corner (1.99 % on ss). Its other targets (window margins of 1 %, 1 % at
-45 degrees over the test-mode range, 4 % at 30 nA, settling within 10 us) are not reached.
-`doc/design_notes.rst` records the attempts, and `signoff/pending` lists each with its
-best figure.
+30 nA on the fast, hot corner (6.47 % with two inputs and 7.28 % over the octant,
+against 8 %), the settling on the same corner (15.29 us and 17.21 us along (1, 1, 1),
+against 20 us), the window's high margin at code 0 on the slow, cold corner (0.87 % and,
+for the pair 1-3, 0.81 % above zero over 100 samples) and the supply current in
+power-down on the fast, hot corner (131.6 nA against 150 nA). The static error from
+100 nA to 1 uA reaches 2.001 % on ff, just over the architecture's own 2 %. That and its
+other targets (window margins of 1 %, 1 % at 45 degrees over the test-mode range, 4 % at
+30 nA, settling within 10 us) are not reached. `doc/design_notes.rst` records the
+attempts, and `signoff/pending` lists each with its best figure.
 
 The model (`model/`, numpy and scipy) computes the error curve from the translinear loop
 with the circuit's own non-idealities, each taken from block simulations at the bench's
 corner, and runs as the command bench `model`. Its curve follows the transistors within
-0.066 % of 1 uA at the typical corner (the locked row), and within 0.030 % and 0.163 % at
-ss and ff in the `make plots` runs of this revision. It also prints the mismatch sigma term by term at
+0.066 % of 1 uA at the typical corner (the locked row), and within 0.030 % and 0.157 % at
+ss and ff in the `make plots` runs of this revision; along (1, 1, 1) with three inputs
+within 0.095 % at tt (model3_agreement) and 0.062 % and 0.224 % at ss and ff. It also prints the mismatch sigma term by term at
 300 nA and for both window margins at codes 0 and 3. `make surface` writes the model's
 full error surface over 0 to 90 degrees and 10 nA to 1.4 uA at the three corners to
 `doc/error_surface.txt`.
@@ -152,12 +179,14 @@ CI by `make crossings`, and their figures are in `doc/crossings.rst`.
 `signoff` is a tool this project needs. It runs the benches at every corner and holds
 each figure to the specification, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. On this revision both configurations end in SIGNOFF PASS, and the
-pending list holds the project's own unmet items: the architecture's margin targets
+`signoff/pending`. On this revision `signoff/ditvecmag.toml` ends in SIGNOFF PASS and
+`signoff/tlcore.toml` in SIGNOFF OPEN, for the core alone's 5.20 % at 30 nA on ff. The
+pending list holds that row and the project's own unmet items: the architecture's targets
 named above, the headroom figure at three crossings, the specification's statement that
 the loop devices stay in weak inversion up to 1.4 uA (they reach IC 0.4 to 0.9 there, see
-the datasheet), a review finding on READY's response to fast supply steps, and the
-benches that still read devices inside undrawn blocks by name.
+the datasheet), a review finding on READY's response to fast supply steps, a glitch on
+IOUT as PD rises, and the benches that still read devices inside undrawn blocks by name,
+the new window3 bench among them.
 
 On a fresh machine with the kit, ngspice, Icarus Verilog, OpenROAD with its flow
 scripts, Yosys, KLayout, Magic, netgen, OpenVAF, xschem and `signoff` installed, two commands do all the
@@ -166,7 +195,7 @@ set-up:
 | command | what it does |
 |---|---|
 | `make demo` | builds the sequencer and the core's layout, runs the whole circuit at the typical corner with the inputs turning from 0 to 90 degrees at 300 nA, and prints Iout against angle |
-| `make test` | runs the project's own tests (the model's relations, the step measurement, the rule script, the core replica, the view, the symbol and the results-table generator) |
+| `make test` | runs the project's own tests (the model's relations, the step measurement, the rule script, the core and signal-path replicas, the window guesses, the view, the symbol and the results-table generator) |
 
 `make signoff` runs the whole sign-off, `make layout` draws the core into
 `build/layout/tlcore.gds`, `make rules` measures LU.b and the wide-line spacing on it,
@@ -175,8 +204,10 @@ the model's error surface, `make plots` draws the datasheet's plots, `make power
 draws the power-up and power-down waveforms from the last sign-off run, `make view`
 compiles the behavioural view and `make view-fit` refits its constants, `make dynamic` draws
 the dynamic error of turning inputs against turning rate (12 minutes on the 8-core machine), `make
-crossings` runs the crossings of `doc/crossings.rst`, and `make lock` copies the locked
-limits. CI
+crossings` runs the crossings of `doc/crossings.rst`, `make octant-plot` draws the
+three-input error over the octant from the last sign-off run, `make nodesets` types out
+the window benches' starting guesses again after a change in the cells, and `make lock`
+copies the locked limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
 and runs `make test`. One run on a clean clone of commit b112745 with an empty HOME took
@@ -207,14 +238,15 @@ The top's ports end `... CMP PD IN3 EN3`, so the two-input port order is kept up
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level `ditvecmag.sp` |
 | `rtl/test_sequencer.sv` | the test sequencer, run in ngspice through d_cosim and Icarus |
-| `benches/` | ngspice decks, `measure.py` for the step benches, `core_replica.sp`, typed out by `scripts/core_replica.py`, and under `logic/` the sequencer's Icarus testbench, reset test and flow script |
+| `benches/` | ngspice decks with their two- and three-input fixtures, `measure.py` for the step benches, `core_replica.sp` and `signal_replica.sp`, typed out by `scripts/core_replica.py` and `scripts/signal_replica.py`, the window benches' starting guesses, typed out by `scripts/window_nodesets.py`, and under `logic/` the sequencer's Icarus testbench, reset test and flow script |
 | `model/` | the Python model of the error curve and its block-simulation decks, run as the command bench `model` |
 | `flow/test_sequencer/` | the sequencer's design files for the kit's stock OpenROAD flow |
 | `scripts/layout/` | the core's layout script, the picture script and the LU.b and wide-line rule script |
 | `scripts/plot_datasheet.py` | the datasheet's plots and the error surface file, from the runs of `make plots`, `make surface` and the sign-off |
+| `scripts/gate_area.py` | the gate area of each block, for the datasheet |
 | `scripts/readme_results.py` | writes the results tables of this README and of the datasheet from a sign-off run's `spec/values.csv` |
 | `signoff/` | the configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | `views/` | the behavioural view in Verilog-A with its subcircuit wrapper, its fit and its bench, and the xschem symbol |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `tests/` | tests of the model and the scripts, their layout cases under `tests/cases/`, and the planted faults under `tests/faults/` (a loop wiring slip, the pin copy at a quarter of its length, a sequencer that stalls after code 1, and the ready delay left charged through PD) |
+| `tests/` | tests of the model and the scripts, their layout cases under `tests/cases/`, and the planted faults under `tests/faults/` (a loop wiring slip on channel 2 and one on channel 3, the pin copy at a quarter of its length, a sequencer that stalls after code 1, a sequencer whose steers follow the raw enables, and the ready delay left charged through PD) |
 | `doc/` | the datasheet, design review findings, design notes, the Early-voltage table, the model's error surface, the crossings and the plots (including the dynamic-error curve from `make dynamic`) |
