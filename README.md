@@ -28,7 +28,7 @@ The loops are referenced to VDD. Each channel's current is copied at the pin by 
 long-channel PMOS mirror, and returned into Qi by a thick-oxide NMOS mirror
 (sg13_hv_nmos, which leaks picoamperes at 85 C where the thin-oxide NMOS leaks hundreds
 of nanoamperes). The output is taken from three PMOS copies of M0 in M0's well, each
-behind a PMOS cascode, and MC1 and MC2 drain through a PMOS cascode to VSS. Every diode
+behind a PMOS cascode, and MC1 to MC3 drain through a PMOS cascode to VSS. Every diode
 that a copy follows (the pin diode, the return diode and M0) drains through a cascode of
 its own with the diode connection taken above it, so the diode's drain sits at its
 copy's level wherever the supply allows, and the diode is a plain one elsewhere. In test mode ICMP and the DAC's sunk reference meet on the comparator's input node
@@ -116,9 +116,10 @@ directions (θ and φ from 0 to 90 degrees in 15 degree steps) reads at most 3.2
 100 nA to 1 uA (ss) and 7.28 % at 30 nA (ff, against 8 %), and settling along (1, 1, 1)
 takes up to 17.21 us (ff, against 20 us). With EN3 high the self-test runs the window on
 the pairs 1-2, 1-3 and 2-3 in 141 clocks and passes at every corner; on the slow, cold
-corner it still passed at 500 kHz and failed at 1 MHz (datasheet). With IN3 open, as in
-every two-input row above, the two-input rows stay met; the runs with IN3 tied to VDD are
-in the datasheet's Three-input channel section.
+corner it still passed at 500 kHz and failed at 1 MHz (datasheet). The two-input rows
+above are signed off with IN3 open; with IN3 tied to VDD (`make in3-tied`, outside CI on
+this revision) every one of them that the run judges is met too, the model, view and
+logic rows aside, which were not run that way (datasheet, Three-input channel).
 
 ![Three-input error over the octant at the three corners](doc/octant_error.png)
 
