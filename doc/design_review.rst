@@ -624,8 +624,10 @@ column keeps them. The last two columns give our response and the runs that cove
 Review of the three-input channel
 ---------------------------------
 
-R35 to R39 come from a fresh reading of the plan's three-input section (R36 is answered
-under the power-up and power-down plan above). The channel was built to the plan with
+R35 to R39 come from a fresh reading of the plan's three-input section. R36 is answered
+under the power-up and power-down plan above; its case with IN3 tied to VDD now runs in
+``make in3-tied`` on this revision, outside the sign-off, where pd_wake_peak reads 2.50 %
+and startup_peak 1.85 % at most (ss), both met. The channel was built to the plan with
 the fixes below, and no fresh reader has reviewed the circuits as built. Figures come
 from the final sign-off run named in the README unless the row says otherwise.
 
