@@ -211,10 +211,13 @@ the window benches' starting guesses again after a change in the cells, and `mak
 copies the locked limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. One run on a clean clone of commit b112745 with an empty HOME took
-13 min 57 s in all, 829 s of it up to the end of the sign-off, on the 8-core machine of the
-session that made it. Both configurations ended in SIGNOFF PASS, and its
-`spec/values.csv` equals that of the final sign-off run line for line.
+and runs `make test`. One run on a clean clone of commit 88ccca3 with an empty HOME took
+32 min 6 s in all, 1917 s of it up to the end of the sign-off, on the 8-core machine of
+the session that made it: two minutes over the 30 minutes that CI aims at. The sign-off's
+spec step took 1558 s and its faults 345 s; the two window benches, 1800 runs of the
+whole circuit with mismatch, take about half of the spec step's CPU time. The whole
+configuration ended in SIGNOFF PASS and the core's in SIGNOFF OPEN (its pending row), and
+its `spec/values.csv` equals that of the final sign-off run line for line.
 
 ## Pins
 
