@@ -14,33 +14,28 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.spice import logical_lines, spice_number  # noqa: E402
+
 BLOCKS = ["bias", "inmirror", "tlcore", "outmirror", "testdac", "comparator"]
 PASSIVES = ("rppd", "cap_cmim")
 passives = []
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
 
 
 def value(text, params):
+    """A size, plain or as an {expression} of the subcircuit's parameters."""
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
-        expression = re.sub(r"(\d+(?:\.\d*)?)(meg|[tgkmunpf])\b",
-                            lambda m: f"({m.group(1)}*{SCALE[m.group(2)]})", text[1:-1].lower())
+        expression = re.sub(r"(\d+(?:\.\d*)?(?:meg|[tgkmunpf]))\b",
+                            lambda m: repr(spice_number(m.group(1))), text[1:-1].lower())
         return float(eval(expression, {"__builtins__": {}}, dict(params)))
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+    return spice_number(text)
 
 
 def subcircuits(text):
-    found, name, lines = {}, None, []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    found, name = {}, None
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
