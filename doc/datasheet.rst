@@ -968,7 +968,8 @@ IN3 tied to VDD
 Every two-input row is signed off with IN3 open. ``make in3-tied`` runs the same benches
 with IN3 tied to VDD through 1 Ohm instead, at every corner and with the rows' samples
 (magnitude, settling, startup, powerdown, mismatch, supply_current, supply_rejection,
-headroom, function, testmode and window, on this revision outside the sign-off). Every
+headroom, function, testmode and window, on this revision outside the sign-off, with the
+extracted core). Every
 row they judge is met. The closest figures, with IN3 open in brackets: error_30n 6.45 %
 (6.47 %) and error_range 2.00 % (2.00 %) on ff, settling 15.27 us (15.29 us) on ff,
 startup_peak 1.85 % (1.72 %) on ss, pd_current 131.1 nA (131.6 nA) on ff, pd_wake_peak

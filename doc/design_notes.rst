@@ -533,6 +533,15 @@ the two-input error at 30 nA on ff went from 5.99 % to 6.47 % (error_30n, final 
 run), against the plan review's estimate of +0.14 % from MC3's channel alone, and the static
 error from 100 nA to 1 uA on ff from 1.90 % to 2.001 %.
 
+The static error on ff, 2.001 % with the extracted core against the architecture's own
+2 %, reads 1.977 % with the schematic core in the whole circuit (magnitude bench at ff,
+one run each on this revision outside the sign-off). The same three changes to MC3, in the
+whole circuit with the schematic core, give 1.948 % (gate 0.3 V above VDD, from a scratch
+source that the chip does not have), 1.973 % (two fingers) and 1.939 % (a quarter of the
+area), and 6.24, 6.40 and 6.30 % at 30 nA against 6.45 %. None was taken: the first needs
+a supply above VDD, and the other two break the drawn N0 trio of six-finger devices for
+at most 0.04 %.
+
 Window bench with three inputs
 ------------------------------
 
@@ -543,7 +552,9 @@ samples of the pair 1-3 at code 0 the sweep failed on 29: on about half at the f
 operating point and on the rest at a trip, where the comparator's node crosses its dead
 zone within 0.24 nA and Newton falls back to gmin stepping, which then failed. A slow
 ramp of the same current in a transient failed with "timestep too small" at the trip on
-two of three ramp rates, and a fast one read 0.35 % low from the comparator's lag.
+two of three ramp rates, and a fast one read 0.35 % low from the comparator's lag. Once
+every node had a starting guess (below), the DC sweep was tried a third time on the 28
+samples that had failed: 11 still failed at a trip.
 
 The bench therefore reads as the two-input window bench does, ICMP and IREF at their
 cascodes by name in a short transient through a SEL_HI edge (``signoff/pending``,
@@ -556,6 +567,12 @@ typed out by ``scripts/window_nodesets.py`` (``make nodesets``). On the same 100
 and the 11 that had failed, Newton converges from it without gmin stepping, the margins
 agree with the earlier runs within 0.005 %, and a run takes 3 s instead of 6. The
 two-input window bench includes its own guesses too.
+
+To shorten CI we also tried reading the high margin at a second operating point with
+SEL_HI high instead of through the transient. The guesses fit only the low state, so
+that point needed gmin stepping on all 100 tt samples and the run took 6.3 s, twice the
+transient's, so the transient stayed. A largest step of 5 us in the transient moved the
+margins by 0.0002 % but no run time above the machine's own spread.
 
 Benches
 -------
@@ -593,3 +610,6 @@ Benches
   kit's PCell library writes each preprocessed module to a fixed name in TMPDIR and
   deletes it after loading, and the two layout faults built the core at once, so one
   build found the other's file gone. Each layout build now runs with a TMPDIR of its own.
+* The testmode3 bench first stopped at 160 clock periods. At a 1 MHz tester clock the
+  run from reset at 20 us needs 163 us, so DONE never came and the run was refused. The
+  stop is now 20 us plus 150 clocks, seven clocks after DONE at any clock rate.

@@ -111,12 +111,13 @@ side by side) are in the datasheet's Test mode and Three-input channel sections.
 error from 1 to 1.4 uA, above the specified range, is 1.71 %, 2.52 % and 0.70 % at tt,
 ss and ff (magnitude bench, err_1u4_pct, no row).
 
-The third channel follows the same rows as its own: the error over the octant of
-directions (θ and φ from 0 to 90 degrees in 15 degree steps) reads at most 3.29 % from
+The third channel follows the same rows as its own (final sign-off run, whole circuit
+with the extracted core): the error over the octant of directions (θ and φ from 0 to 90 degrees in 15 degree steps) reads at most 3.29 % from
 100 nA to 1 uA (ss) and 7.28 % at 30 nA (ff, against 8 %), and settling along (1, 1, 1)
 takes up to 17.21 us (ff, against 20 us). With EN3 high the self-test runs the window on
 the pairs 1-2, 1-3 and 2-3 in 141 clocks and passes at every corner; on the slow, cold
-corner it still passed at 500 kHz and failed at 1 MHz (datasheet). The two-input rows
+corner it still passed at 500 kHz and failed at 1 MHz (testmode3 runs on this revision
+outside the sign-off, extracted core; datasheet). The two-input rows
 above are signed off with IN3 open; with IN3 tied to VDD (`make in3-tied`, outside CI on
 this revision) every one of them that the run judges is met too, the model, view and
 logic rows aside, which were not run that way (datasheet, Three-input channel).
@@ -148,7 +149,8 @@ the spacing beside wide metal lines on the drawn core (`make rules`), because th
 deck as run leaves its latch-up rules out. The core has no N+ area outside a well, so
 LU.b measures none there.
 
-The figures closest to their limits are where a change would show first: the error at
+The figures closest to their limits (final sign-off run, extracted core) are where a
+change would show first: the error at
 30 nA on the fast, hot corner (6.47 % with two inputs and 7.28 % over the octant,
 against 8 %), the settling on the same corner (15.29 us and 17.21 us along (1, 1, 1),
 against 20 us), the window's high margin at code 0 on the slow, cold corner (0.87 % and,
