@@ -21,7 +21,12 @@ ss_m20C_1v08_bcs       ss       -20    1.08         bcs     passives against the
 ff_85C_1v32_wcs        ff       85     1.32         wcs     passives against the MOS corner
 =====================  =======  =====  ===========  ======  ==========
 
-Figures, one run each of ``make crossings`` on this revision:
+Figures, one run each of ``make crossings`` on revision ffb812d, before the third
+channel. The crossings have not been run since, and the rest of this page is of that
+revision too unless it names this revision's final sign-off run. The third channel adds
+leakage at 85 C, so the hot crossings may read higher on this revision than the table
+gives: at the fast, hot corner of CI the error at 30 nA went from 5.99 % in the final
+sign-off run of ffb812d to 6.47 % in this revision's.
 
 =====================  ========  ========  ========  ========  ========  ========  ======  ======  ========  ========
 corner                 error     error     error     headroom  start-up  final     window  window  settling  start-up
@@ -53,11 +58,12 @@ one (it reads -237 mV at the fast corner of CI as well, where no row judges head
 On ss, 85 C, 1.08 V the pin diode XMPD is 3 mV short of saturation at 0 degrees. Its
 copy XMPO shares its drain level through the equal cascodes, so the pair still matches,
 and the error there is 1.26 %. The headroom row's own corner, ss, -20 C, 1.08 V, reads
-64.4 mV in the final sign-off run. These are listed in ``signoff/pending``.
+64.4 mV in the final sign-off runs of ffb812d and of this revision. These are listed in
+``signoff/pending``.
 
 With the passives at bcs on the slow, cold corner the headroom is 57.7 mV against
-64.4 mV with wcs. In the final sign-off run the least device at wcs is the IOUT_PAD
-copy's cascode XMCB at 90 degrees, which now sits behind its output gate; the crossing
+64.4 mV with wcs. In the final sign-off run of ffb812d the least device at wcs was the
+IOUT_PAD copy's cascode XMCB at 90 degrees, which sits behind its output gate; the crossing
 run's least device was not kept. Before the power-down circuits the least device was the
 pin cascode XMPC at 0 degrees in both. We
 traced it on the revision before the drain-level changes, where the margins were 29.0 and
@@ -66,6 +72,7 @@ was 86.4 nA against 70.9 nA, VBCI sat 8.7 mV lower (the thick-oxide diode at 22 
 current), the copy's drain A followed it by 8.6 mV, and XMPC lost that much VSD (130.9
 against 139.5 mV) above the return diode, whose level did not move.
 
-The slow, cold corner of CI stays the hardest case for the error (1.99 %), and the fast,
-hot one for the error at 30 nA (5.99 %). The error at 10 nA is only a stretch row at the
-typical corner.
+In the final sign-off run of ffb812d the slow, cold corner of CI was the hardest case for
+the error (1.99 %), and the fast, hot one for the error at 30 nA (5.99 %). In this
+revision's final sign-off run, whose figures are in the README, the fast, hot corner is
+the hardest for both. The error at 10 nA is only a stretch row at the typical corner.

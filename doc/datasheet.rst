@@ -121,8 +121,9 @@ Operating conditions
      - 4.65 nA typical, at most 131.6 nA (ff, 85 C)
      - with 1 uA in each channel, see Power-up and power-down
    * - PD falling to the first test
-     - at least 50 us
-     - the comparator is disabled until READY, 35 us at most on the corners
+     - at least 0.5 ms
+     - as after power-up, because PD parks the test DAC's gate line; a test started 50 us
+       after PD falls failed on the slow, cold corner
    * - power-up to the first test
      - at least 0.5 ms
      - the test DAC's gate line (about 98 pF) is within 1 % of a cell's current 423 us
@@ -575,8 +576,9 @@ ff, 85 C, 1.08 V, and power-down draws 1.10 nA and 85.8 nA there. The start-up
 bench at 30 nA and 45 degrees peaks 3.75 % (ff, 85 C, 1.32 V) and 3.10 % (ff, 85 C,
 1.08 V) above its final value, the largest of both ramps.
 
-A test must start at least 50 us after PD falls, because the comparator stays disabled
-until READY. A test started earlier fails rather than passes.
+A test must start at least 0.5 ms after PD falls, as after power-up, because PD parks the
+test DAC's gate line (about 98 pF) at VSS, from where it recharges; a test started 50 us
+after PD falls failed on the slow, cold corner.
 
 The sequencer sits on the chip's digital supply, so its leakage is not in these figures.
 The flow bench takes it from the stock flow's power report: 169.49 nA at the slow
@@ -826,13 +828,13 @@ The sequencer is 196 cells and 3407.4 um2 after the stock flow (slow and fast co
 that PD sets at once, so a PD shorter than a clock still ends a run with PASS low and DONE
 set.
 
-A test must start at least 0.5 ms after power-up, while the DAC's gate line settles (see
-Operating conditions). At 100 kHz the ten clocks at code 0 give the steered channels
-100 us to come up from idle, against 18 to 27 us that a schematic deck of the design
-review needed to settle within 1 % (finding D4). CLK is specified up to 100 kHz. The
-three-input run, with channel 3 starting from idle on the slow, cold corner, still passed
-at 500 kHz and failed at 1 MHz (Three-input channel, below), so the specified clock keeps
-a margin of five.
+A test must start at least 0.5 ms after power-up or after PD falls, while the DAC's gate
+line settles (see Operating conditions). At 100 kHz the ten clocks at code 0 give the
+steered channels 100 us to come up from idle, against 18 to 27 us that a schematic deck
+of the design review needed to settle within 1 % (finding D4). CLK is specified up to
+100 kHz. The three-input run, with channel 3 starting from idle on the slow, cold
+corner, still passed at 500 kHz and failed at 1 MHz (Three-input channel, below), so the
+specified clock keeps a margin of five.
 
 Window margins
 ^^^^^^^^^^^^^^

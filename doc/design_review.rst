@@ -358,9 +358,10 @@ each finding, with the extracted core, unless the row says otherwise.
      - Closed with the power-down below (R30 to R32). The wake is timed by the ready
        delay, and the return lines restart from VSS, so every channel approaches its
        current from below.
-     - pd_wake at every corner (29.04 to 34.63 us in the final sign-off run); the
+     - pd_wake at every corner (30.86 to 34.69 us in the final sign-off run); the
        crossings ss, -20 C, 1.32 V and ff, 85 C, 1.08 V read 35.79 and 29.31 us (runs of
-       the powerdown bench at 100 nA and 45 degrees on this revision, outside the sign-off)
+       the powerdown bench at 100 nA and 45 degrees on revision b112745, before the third
+       channel, outside the sign-off)
    * - R27
      - In power-down the start-up would defeat the park.
      - serious
@@ -450,8 +451,8 @@ column are theirs. The last two columns give the project's response and figures.
        entry kicks it.
      - minor
      - The first code-0 sample comes 175 us after entry, when the test current is within
-       0.3 % at ss (testmode bench). The datasheet asks for 0.5 ms after power-up before
-       the enables rise.
+       0.3 % at ss (testmode bench). The datasheet asks for 0.5 ms after power-up or PD
+       before the enables rise.
      - testmode rows; datasheet, test mode
    * - D7
      - Near an axis the idle channel's XMPCD and XMNC leave saturation, so "every device
@@ -578,9 +579,9 @@ column keeps them. The last two columns give our response and the runs that cove
      - The precharge PMOS is now a thick-oxide 0.5u/0.5u device, weaker than the lv one,
        and it also removed 0.24 % of error at 30 nA on ff. Measured at 30 nA, the peak
        from VDD at 1.08 V stays below the row's 4 %.
-     - runs of the startup bench at 30 nA on this revision, outside the sign-off: at most
-       3.75 % on ff, 85 C, 1.32 V and 3.10 % on ff, 85 C, 1.08 V (45 degrees, 1 ms ramp;
-       under 0.05 % with the 10 us ramp)
+     - runs of the startup bench at 30 nA on revision b112745, before the third channel,
+       outside the sign-off: at most 3.75 % on ff, 85 C, 1.32 V and 3.10 % on ff, 85 C,
+       1.08 V (45 degrees, 1 ms ramp; under 0.05 % with the 10 us ramp)
    * - P2
      - In power-down the dump holds the transmission gate's inner node at VSS, so an
        output that the chip holds at VDD - 0.35 V leaks 3.5 nA through the 2u/0.13u NMOS
@@ -595,8 +596,9 @@ column keeps them. The last two columns give our response and the runs that cove
      - The delay grows with VDD, so wake at the supply crossings may approach 50 us.
      - minor
      - Measured at the crossings, below 50 us.
-     - runs of the powerdown bench at 100 nA, 45 degrees on this revision, outside the
-       sign-off: 35.79 us on ss, -20 C, 1.32 V and 29.31 us on ff, 85 C, 1.08 V
+     - runs of the powerdown bench at 100 nA, 45 degrees on revision b112745, before the
+       third channel, outside the sign-off: 35.79 us on ss, -20 C, 1.32 V and 29.31 us
+       on ff, 85 C, 1.08 V
    * - P4
      - READY has no hysteresis, so a fast supply step (1.08 to 1.32 V in 100 ns on ff)
        could drop it for about 2 us, and a glitch on the detector blanks the outputs for
@@ -610,9 +612,10 @@ column keeps them. The last two columns give our response and the runs that cove
        the ready delay after PD fails, since the comparator is still blanked.
      - minor
      - The sequencer already captures PD asynchronously, so a short PD ends a run. A test
-       started too early fails rather than passes. The datasheet asks for 50 us between
-       PD's release and the enables.
-     - logic bench cases with PD pulses shorter than a clock; datasheet, Power-down
+       started too early fails rather than passes. The datasheet asks for 0.5 ms between
+       PD's release and the enables (P7).
+     - logic bench cases with PD pulses shorter than a clock; datasheet, Power-up and
+       power-down
    * - P6
      - Every test start joins the ICMP gate's inner node at VSS to ICMP near VDD, a kick
        on VBCP, and in power-down the ICMP gate leaks up to 18 nA on ff (reader's deck).
@@ -620,6 +623,12 @@ column keeps them. The last two columns give our response and the runs that cove
      - The smaller gates cut both. The kick falls inside test mode, where the sequencer
        waits before its first sample.
      - testmode rows at every corner; pd_current on ff
+   * - P7
+     - Found later: a test started 50 us after PD falls failed on ss, -20 C; PD parks
+       the DAC's gate line at VSS.
+     - serious
+     - Datasheet: 0.5 ms after PD, as after power-up.
+     - no bench tests after PD
 
 Review of the three-input channel
 ---------------------------------

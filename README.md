@@ -175,7 +175,8 @@ full error surface over 0 to 90 degrees and 10 nA to 1.4 uA at the three corners
 
 The crossings of the specification's ranges (slow and cold at high supply, fast and hot
 at low supply, slow and hot, and the passives against the transistors) are run outside
-CI by `make crossings`, and their figures are in `doc/crossings.rst`.
+CI by `make crossings`. Their figures in `doc/crossings.rst` come from revision ffb812d,
+before the third channel; `make crossings` has not been run since.
 
 ## Using it
 
