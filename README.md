@@ -214,13 +214,16 @@ the window benches' starting guesses again after a change in the cells, and `mak
 copies the locked limits. CI
 (`.ci/run`) installs what it uses, builds the sequencer and the layout, runs the rule
 script, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending`
-and runs `make test`. One run on a clean clone of commit 88ccca3 with an empty HOME took
-32 min 6 s in all, 1917 s of it up to the end of the sign-off, on the 8-core machine of
-the session that made it: two minutes over the 30 minutes that CI aims at. The sign-off's
-spec step took 1558 s and its faults 345 s; the two window benches, 1800 runs of the
+and runs `make test`. One run on a clean clone of commit b2cce3c with an empty HOME took
+49 min 5 s in all (2945 s), 2931 s of it up to the end of the sign-off, on the 8-core
+machine of the session that made it: 19 minutes over the 30 minutes that CI aims at, and
+inside the two-hour stop. The sign-off's spec step took 2223 s and its faults 687 s,
+against 1558 s and 345 s in the run on 88ccca3, whose circuits and benches are the same;
+we have not found what made this run slower. The two window benches, 1800 runs of the
 whole circuit with mismatch, take about half of the spec step's CPU time. The whole
 configuration ended in SIGNOFF PASS and the core's in SIGNOFF OPEN (its pending row), and
-its `spec/values.csv` equals that of the final sign-off run line for line.
+the results tables that `scripts/readme_results.py` writes from its `spec/values.csv`
+equal those of the README and the datasheet.
 
 ## Pins
 
