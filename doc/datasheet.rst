@@ -578,7 +578,8 @@ bench at 30 nA and 45 degrees peaks 3.75 % (ff, 85 C, 1.32 V) and 3.10 % (ff, 85
 
 A test must start at least 0.5 ms after PD falls, as after power-up, because PD parks the
 test DAC's gate line (about 98 pF) at VSS, from where it recharges; a test started 50 us
-after PD falls failed on the slow, cold corner.
+after PD falls failed on the slow, cold corner (one run of the whole circuit with the
+extracted core, outside the sign-off, which has no row on it).
 
 The sequencer sits on the chip's digital supply, so its leakage is not in these figures.
 The flow bench takes it from the stock flow's power report: 169.49 nA at the slow
